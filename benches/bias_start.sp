@@ -1,0 +1,43 @@
+bias generator start-up, enable to the reference current within 1 %
+
+vsupply avdd 0 {vdd}
+venable enable 0 pulse(0 {vdd} 100n 100p 100p 2u 4u)
+renable enable en 1k
+vreference reference_source 0 {vref}
+rreference reference_source vref 1k
+creference vref 0 1p
+
+xbias vref en ib_amp ib_cmfb ib_dac ib_eld gate feedback reference tail avdd 0 bias
+xamp feedback reference gate tail en avdd 0 biasamp
+
+* consumers, each a diode-connected pmos, the dac one through an ammeter
+xload1 ib_amp ib_amp avdd avdd sg13_lv_pmos w=16u l=2u
+xload2 ib_cmfb ib_cmfb avdd avdd sg13_lv_pmos w=16u l=2u
+xload3 dac_load dac_load avdd avdd sg13_lv_pmos w=16u l=2u
+vdac dac_load ib_dac 0
+xload4 ib_eld ib_eld avdd avdd sg13_lv_pmos w=16u l=2u
+
+.options method=gear reltol=1e-4
+.save i(vdac)
+
+.control
+set num_threads=1
+tran 0.1n 1.1u 0 0.5n
+let start = 100.05e-9
+let current = i(vdac)
+let points = length(time)
+let final = current[points - 1]
+let band = 0.01*abs(final)
+let index = points - 1
+while index > 0
+  if abs(current[index] - final) > band
+    break
+  end
+  let index = index - 1
+end
+if index > 0 & abs(final) > 5e-6
+  let settle = (time[index + 1] - start)*1e9
+  echo "settle_ns = $&settle"
+end
+.endc
+.end

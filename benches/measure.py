@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns=None):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from error
+        if columns is not None and len(row) != columns:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {columns}")
+        if rows and len(row) != len(rows[0]):
+            raise MeasureError(f"{path}:{number}: ragged row")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return np.array(rows)
+
+
+def read_loop_gain(path):
+    data = read_columns(path, 3)
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency does not rise")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def phase_margin(frequency, loop_gain):
+    """Margin at the highest falling unity crossing of a return ratio."""
+    magnitude = np.abs(loop_gain)
+    falling = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if falling.size == 0:
+        raise MeasureError("the loop gain has no falling unity crossing")
+    index = falling[-1]
+
+    # interpolate in log frequency and dB between the two points
+    db = 20 * np.log10(magnitude[index:index + 2])
+    share = db[0] / (db[0] - db[1])
+    phase = np.unwrap(np.angle(loop_gain[index:index + 2]))
+    crossing_phase = phase[0] + share * (phase[1] - phase[0])
+    log_frequency = np.log10(frequency[index:index + 2])
+    crossing = 10 ** (log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
+
+    margin = math.degrees(crossing_phase) + 180.0
+    margin = (margin + 180.0) % 360.0 - 180.0
+    return margin, crossing
+
+
+def sample_bits(time, voltage, first_edge, period, count, threshold):
+    """Logic levels of a waveform at count instants first_edge + k period."""
+    instants = first_edge + period * np.arange(count)
+    if count < 1 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("the sampling instants leave the waveform")
+    levels = np.interp(instants, time, voltage)
+    return np.where(levels > threshold, 1, -1)
+
+
+def bitstream_mean(bits):
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.all(np.isin(bits, (-1, 1))):
+        raise MeasureError("a bitstream holds only -1 and +1")
+    return float(bits.mean())
+
+
+def first_rise(time, voltage, threshold, after=0.0):
+    above = (voltage > threshold) & (time >= after)
+    index = np.argmax(above)
+    if not above[index]:
+        raise MeasureError("the signal never rises past its threshold")
+    if index == 0 or time[index - 1] < after:
+        return float(time[index])
+    share = (threshold - voltage[index - 1]) / (voltage[index] - voltage[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def shortest_pulse(time, voltage, threshold):
+    """Narrowest high pulse, between rising and falling threshold crossings."""
+    high = voltage > threshold
+    edges = np.nonzero(np.diff(high.astype(int)))[0]
+    crossings = []
+    for index in edges:
+        share = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+        crossings.append((time[index] + share * (time[index + 1] - time[index]), high[index + 1]))
+    widths = [fall - rise for (rise, rising), (fall, falling) in zip(crossings, crossings[1:])
+              if rising and not falling]
+    if not widths:
+        raise MeasureError("no whole high pulse in the waveform")
+    return float(min(widths))
+
+
+def sndr(bits, sample_rate, band, signal_frequency):
+    """SNDR in dB of a bitstream's tone, Hann window, noise and harmonics in band."""
+    bits = np.asarray(bits, dtype=float)
+    count = bits.size
+    if count < 256:
+        raise MeasureError("a spectrum needs at least 256 samples")
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    resolution = sample_rate / count
+    band_bins = int(math.floor(band / resolution))
+    signal_bin = int(round(signal_frequency / resolution))
+    if not 3 <= signal_bin <= band_bins - 2:
+        raise MeasureError("the tone must lie inside the band, clear of DC")
+
+    signal_bins = range(signal_bin - 2, signal_bin + 3)
+    signal = spectrum[signal_bins.start:signal_bins.stop].sum()
+    noise = sum(spectrum[k] for k in range(2, band_bins + 1) if k not in signal_bins)
+    if noise <= 0 or signal <= 0:
+        raise MeasureError("no signal or no noise in band")
+    return 10 * math.log10(signal / noise)

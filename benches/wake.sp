@@ -1,0 +1,21 @@
+wake-up and bitstream mean of the whole macro
+
+.include $ROOT/cells/alsbiq.spice
+.include $ROOT/benches/macro.inc
+.param vin=0 release=100n
+* reltol 1e-3 halves the run time, and the loop shapes the step errors with the quantization noise
+.options method=gear reltol=1e-3
+
+vinp vinp_s 0 {vicm + 0.3*vin}
+vinn vinn_s 0 {vicm - 0.3*vin}
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(pd) v(valid) v(dout) v(xdut.xp) v(xdut.xn) v(xdut.xcomparator.gclk)
+tran 0.5n 2.9u
+let vg_cm = (v(xdut.xp) + v(xdut.xn)) / 2
+linearize v(pd) v(valid) v(dout) v(xdut.xcomparator.gclk) vg_cm
+wrdata wake.txt v(pd) v(valid) v(dout) v(xdut.xcomparator.gclk) vg_cm
+.endc
+.end

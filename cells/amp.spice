@@ -1,0 +1,81 @@
+.subckt amp xp xn op on cmc ib en avdd avss
+
+* enable
+xmeninp enb en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmeninn enb en avss avss sg13_lv_nmos w=0.5u l=0.13u
+
+* bias reference
+xmbias ib ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4 ; 10 ua reference unit, l matches every pmos mirror
+
+* cascode bias
+xmcassrc vcas ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4
+xmcasbias vcasd vcasd src avss sg13_lv_nmos w=4u l=0.3u ; same density as the cascodes
+xrcas vcas vcasd avss rppd w=2u l=116u ; 15 kohm from a copy of ib leaves 0.15 v across the output nmos at every corner
+
+* bleed bias
+xmbleedsrc nbleed ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4
+xmbleedbias nbleed nbleed src avss sg13_lv_nmos w=4u l=6u
+
+* input stage
+xmtail tail ib avdd avdd sg13_lv_pmos w=160u l=0.5u ng=64 ; 16 units, 160 ua
+xminp d1 xp tail tail sg13_lv_pmos w=160u l=0.5u ng=64 ; wide pair in weak inversion fits 0.35 v inputs at 1.08 v, area sets the offset
+xminn d2 xn tail tail sg13_lv_pmos w=160u l=0.5u ng=64
+xmloadp d1 mid src avss sg13_lv_nmos w=16u l=1u ng=4 ; carries 40 % of the pair current, so its offset weighs less
+xmloadn d2 mid src avss sg13_lv_nmos w=16u l=1u ng=4
+xmbleedp d1 nbleed src avss sg13_lv_nmos w=19.2u l=6u ng=4 ; long strong-inversion sinks take the other 48 ua with little gm
+xmbleedn d2 nbleed src avss sg13_lv_nmos w=19.2u l=6u ng=4
+xrmidp d1 mid avss rppd w=1u l=155u ; 40 kohm sets the first-stage differential gain
+xrmidn d2 mid avss rppd w=1u l=155u
+
+* output stage
+xmoutp casp d1 src avss sg13_lv_nmos w=190u l=1u ng=38 ; 12 loads, about 340 ua
+xmoutn casn d2 src avss sg13_lv_nmos w=190u l=1u ng=38
+xmcasp op vcas casp avss sg13_lv_nmos w=140u l=0.3u ng=28 ; the nmos alone gives a gain near 30, the cascode lifts the output stage to about 90
+xmcasn on vcas casn avss sg13_lv_nmos w=140u l=0.3u ng=28
+xmsrcp op gfp avdd avdd sg13_lv_pmos w=300u l=0.5u ng=120 ; 8.5 times the replica diode
+xmsrcn on gfn avdd avdd sg13_lv_pmos w=300u l=0.5u ng=120
+xmcmp op cmc avdd avdd sg13_lv_pmos w=20u l=0.5u ng=8 ; common-mode trim, twice the cmfb load
+xmcmn on cmc avdd avdd sg13_lv_pmos w=20u l=0.5u ng=8
+
+* miller compensation
+xccp d1 op cap_cmim w=8u l=8u ; 0.1 pf, the feed-forward carries the rest of the compensation
+xccn d2 on cap_cmim w=8u l=8u
+
+* output source bias
+* a tenth-scale replica of the output nmos feeds the source diode, so the sources track the sinks
+* over corners and the common-mode loop only trims the remaining 15 %
+xmrep vrepc mid src avss sg13_lv_nmos w=19u l=1u ng=4
+xmrepc vbp vcas vrepc avss sg13_lv_nmos w=14u l=0.3u ng=3
+xmrepd vbp vbp avdd avdd sg13_lv_pmos w=35u l=0.5u ng=14
+
+* feed-forward to the output sources
+* the opposite input reaches each source gate through cff, and rb carries the replica bias
+xcffp gfp xn cap_cmim w=60u l=60u ; 5.4 pf against the 0.9 pf source gate passes 86 % of the input
+xcffn gfn xp cap_cmim w=60u l=60u
+xrbp vbp gfp avss rppd w=0.5u l=393u ; 200 kohm puts the coupling corner near 130 khz
+xrbn vbp gfn avss rppd w=0.5u l=393u
+
+* power-down
+xmpuib ib en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpuvbp vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpugp gfp en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpugn gfn en avdd avdd sg13_lv_pmos w=1u l=0.13u
+* the outputs are pulled up as well, because the wide sources would otherwise leak into the network
+* capacitors for tens of microseconds
+xmpuop op en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpuon on en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpdmid mid enb src avss sg13_lv_nmos w=1u l=0.13u
+xmpdcas vcas enb src avss sg13_lv_nmos w=1u l=0.13u
+xmpdbleed nbleed enb src avss sg13_lv_nmos w=1u l=0.13u
+* every nmos shares one switched source node, so the switch drop does not upset the mirrors,
+* and the pull-downs end on it too, so every path to avss crosses both switches
+xmsa src en sw avss sg13_lv_nmos w=50u l=0.13u ng=10
+xmsb sw en avss avss sg13_lv_nmos w=50u l=0.13u ng=10
+
+* estimated wiring
+cwd1 d1 avss 5f
+cwd2 d2 avss 5f
+cwop op avss 10f
+cwon on avss 10f
+cwtail tail avss 5f
+.ends amp

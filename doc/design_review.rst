@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and with behavioural loop models, not circuit simulation. A second review of the plan added one case (the last row of the table). Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it in this repository. Rows whose covering run is not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Loop coefficients that ignore the amplifier's own lag (d = 0.1, g = 0.25) give 60.9 dB for the worst tone at the slow corner with a 75 MHz amplifier.
+     - high
+     - The delay d counts the amplifier lag 1/(2 pi f_u), so d is about 0.25, with g = 0.15, C1 = C2 = 7.6 pF, R2 = 4.6 kOhm and k0 = 0.061 FS (see the loop coefficients note).
+     - Row ``sndr`` at every corner, with the model fed the loaded two-pole amplifier response (pending), and a model run at best-case passives with slow transistors (pending).
+   * - A sink-only DAC pins the virtual grounds at 0.30 V, where a cascoded sink and its switch run in triode and the 6:1 mirror ratio fails by 3 to 5 %.
+     - high
+     - Rcm to avss holds the virtual grounds near 0.35 V by a resistor ratio. The DAC is balanced with no net common-mode current, its sources are long-channel and replica-biased at their own drain voltage, and the input pair is long-channel PMOS.
+     - Rows ``wake_mean`` at the cold corner. The sweep of I_D against the virtual-ground voltage at slow and fast is pending.
+   * - Common-mode sinks of 55 uA give about 40 uV rms in band and 3 to 6 mV of input offset.
+     - high
+     - No common-mode current in the DAC, degenerated sources, random offset budgeted at 1 mV (1 sigma).
+     - Rows ``noise_stretch`` and ``wake_mean_mismatch``.
+   * - With dac_en low and C1 shorted, the virtual grounds follow the output common mode to 0.54 V, where the PMOS pair is off at 1.08 V and -40 C, and the first 100-cycle window is off by 0.02 to 0.03 FS.
+     - high
+     - Rcm holds the common mode from the start, the reset shorts op to on and xp to xn, and the bias start step is 20 cycles.
+     - Rows ``wake_valid`` and ``wake_mean`` at the cold corner, and the figure ``wake.vg_cm_release_v`` printed at release.
+   * - With the clock stopped, a rising pd never passes the synchroniser, and a pd pulse inside a clock stop is never seen.
+     - high
+     - pd and a low rst_n clear every flip-flop asynchronously. Only the release of pd is synchronised.
+     - ``make sequencer-sim`` (pd with the clock stopped, a pd pulse inside a clock stop, pd and rst_n during conversion). The self-checking bench and the reset test in Icarus are pending.
+   * - d_cosim bridges drive 1.0 V at the 1.32 V corner, leave unknown outputs at 0.5 V and switch clk_en inside the clock's high phase.
+     - medium
+     - The bridges drive at the corner's supply with 100 ps edges into the kit's sg13g2 buffer cells, and the comparator's clock gate is latch-based.
+     - Row ``powerdown`` at the fast corner, and the figure ``wake.clock_pulse_min_ns``.
+   * - The amplifier's loop gain crosses unity twice (rising near 220 kHz, falling near 66 MHz), so a margin read at the first crossing reports -83 degrees.
+     - medium
+     - The margin is read at the highest falling unity crossing.
+     - Row ``amp_pm`` and ``tests/test_measure.py::test_two_crossing_loop_reads_the_highest_falling_one``.
+   * - The 2048-cycle sine run takes 28 to 35 minutes on one core, beyond a 30-minute run limit.
+     - medium
+     - The sine bench has ``minutes = 60``. The cost per clock cycle is measured on the wake deck and recorded in the README.
+     - The CI log.
+   * - About 65 um of single short switches leak 1 to 16 uA at ff, 1.32 V and 125 C.
+     - medium
+     - Every power-down path has a stack of two short switches.
+     - Row ``powerdown`` at the fast corner.
+   * - With best-case passives, slow transistors and 3 ns of delay, the first coefficients swing 1.42 V differential.
+     - medium
+     - g = 0.15 keeps the peak at or below 0.55 V differential.
+     - The figure ``sine.swing_peak_v`` at typ. The model run at the crossings is pending.
+   * - Above 1.6 MHz the virtual grounds follow the output common mode through C1 + C2 and close a positive loop through the input pair's tail.
+     - medium
+     - The common-mode loop is simulated with the network and the DAC attached.
+     - Row ``cmfb_pm``.
+   * - The SR latch drives the DAC directly, so each DAC edge moves with the decision time. At the cold corner 20 ps rms of edge variation would take the SNDR from 63.4 dB to about 61 dB, which a model with one delay per corner cannot see.
+     - high
+     - The decision is retimed by a latch on a delayed clock before it reaches the DAC and the ELD DAC.
+     - Row ``loop_delay_spread`` of the project's own configuration at every corner. The delay curve in the loop model is pending.
+
+Lesser findings were folded into the plan without a row of their own: the bias pass device is PMOS because an NMOS one does not fit at 1.08 V and -40 C, the bias amplifier's pair is long-channel PMOS in weak inversion, the comparator's input pair is chosen for a common mode near 0.5 V, R_b noise reaching the output through the mirror is counted in the noise budget, and the 0.02 FS step of a 100-bit mean is counted in the mean-error budget.

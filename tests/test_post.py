@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+import post
+
+PERIOD = 20e-9
+CLOCK_DELAY = 5.05e-9
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def wake_waveforms(ones_in_four, release=100e-9, valid_edge=32, cycles=180):
+    time = np.arange(0, cycles * PERIOD, 0.1e-9)
+    supply = 1.2
+    pd = np.where(time < release, supply, 0.0)
+    edges = CLOCK_DELAY + PERIOD * np.arange(cycles)
+    first_edge = edges[edges > release][0]
+    valid_at = first_edge + (valid_edge - 1) * PERIOD + 0.2e-9
+    valid = np.where(time > valid_at, supply, 0.0)
+    # dout changes 2 ns after each rising edge, a repeating pattern of four
+    cycle = np.floor((time - CLOCK_DELAY - 2e-9) / PERIOD)
+    dout = np.where(np.mod(cycle, 4) < ones_in_four, supply, 0.0)
+    phase = np.mod(time - CLOCK_DELAY, PERIOD)
+    clock = np.where(phase < PERIOD / 2, supply, 0.0) * (time > first_edge + 21 * PERIOD)
+    common_mode = np.full_like(time, 0.35)
+    return np.column_stack([time, pd, valid, dout, clock, common_mode]), valid_at - release
+
+
+def write(path, table):
+    np.savetxt(path, table, fmt="%.9e")
+
+
+@pytest.mark.parametrize("ones, vin", [(3, 0.5), (1, -0.5), (2, 0.0)])
+def test_wake_valid_time_and_mean(tmp_path, monkeypatch, capsys, ones, vin):
+    table, valid_after = wake_waveforms(ones)
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", str(vin), "--vdd", "1.2"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["valid_us"] == pytest.approx(valid_after * 1e6, abs=2e-4)
+    assert values["mean_fs"] == pytest.approx(vin)
+    assert values["mean_error_fs"] == pytest.approx(0.0)
+    assert values["clock_pulse_min_ns"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_wake_error_is_the_distance_from_the_input(tmp_path, monkeypatch, capsys):
+    table, _ = wake_waveforms(3)
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", "-0.5", "--vdd", "1.2"]) == 0
+    assert figures(capsys.readouterr().out)["mean_error_fs"] == pytest.approx(1.0)
+
+
+def test_wake_takes_vin_from_the_environment(tmp_path, monkeypatch, capsys):
+    table, _ = wake_waveforms(1)
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VIN", "-0.5")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY)]) == 0
+    assert figures(capsys.readouterr().out)["mean_error_fs"] == pytest.approx(0.0)
+
+
+def test_wake_fails_without_vin_or_with_a_short_run(tmp_path, monkeypatch):
+    table, _ = wake_waveforms(3)
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY), "--vdd", "1.2"]) == 1
+    write(tmp_path / "short.txt", table[: len(table) // 2])
+    assert post.main(["wake", "short.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", "0.5", "--vdd", "1.2"]) == 1
+    write(tmp_path / "narrow.txt", table[:, :4])
+    assert post.main(["wake", "narrow.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", "0.5", "--vdd", "1.2"]) == 1
+
+
+def test_sine_reads_the_bitstream_at_falling_edges(tmp_path, monkeypatch, capsys):
+    from test_measure import second_order_bitstream
+
+    skip, cycles = 8, 2048
+    bits = second_order_bitstream(0.5, cycles, 4)
+    # bit k is held from 2 ns after rising edge skip + k until 2 ns after the next one
+    time = np.arange(0, (skip + cycles + 2) * PERIOD, 0.5e-9)
+    index = np.floor((time - CLOCK_DELAY - 2e-9) / PERIOD).astype(int) - skip
+    level = np.where((index >= 0) & (index < cycles), bits[np.clip(index, 0, cycles - 1)], -1.0)
+    dout = np.where(level > 0, 1.2, 0.0)
+    swing = 0.3 * np.sin(2 * np.pi * time / 10e-6)
+    write(tmp_path / "sine.txt", np.column_stack([time, dout, swing]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sine", "sine.txt", "--clock-delay", str(CLOCK_DELAY), "--skip", str(skip),
+                      "--tone", str(4 * 50e6 / cycles), "--vdd", "1.2"]) == 0
+    values = figures(capsys.readouterr().out)
+    import measure
+    assert values["sndr_db"] == pytest.approx(measure.sndr(bits, 50e6, 500e3, 4 * 50e6 / cycles), abs=0.01)
+    assert values["swing_peak_v"] == pytest.approx(0.3, abs=0.005)
+
