@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl sequencer-sim sim pytest signoff test clean
+.PHONY: all rtl sequencer-sim sim pytest signoff test plots clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ signoff: rtl
 	done; exit $$status
 
 test: sequencer-sim pytest signoff
+
+# datasheet curves from the sine and wake runs at typ
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

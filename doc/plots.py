@@ -1,7 +1,8 @@
-"""Datasheet plots from the run folders that `signoff sim` leaves under build/signoff.
+"""Datasheet plots from the run folder that `signoff run signoff/alsbiq.toml` leaves.
 
-python3 doc/plots.py writes doc/spectrum.png from the sine bench at typ and
-doc/wake.png from the wake bench at typ, vin = 0.5 FS.
+python3 doc/plots.py [FOLDER] writes doc/spectrum.png from the sine bench at typ and
+doc/wake.png from the wake bench at typ, vin = 0.5 FS. FOLDER defaults to
+build/signoff/alsbiq/spec; the PNG files are generated and not edited by hand.
 """
 import os
 import sys
@@ -18,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import post  # noqa: E402
 
-RUNS = os.path.join(ROOT, "build", "signoff")
+RUNS = os.path.join(ROOT, "build", "signoff", "alsbiq", "spec")
 
 
 def spectrum(folder, output):
@@ -62,12 +63,11 @@ def wake(folder, output):
     figure.savefig(output)
 
 
-def main():
-    spectrum(os.path.join(RUNS, "alsbiq.sim.sine", "spec", "sine", "typ"),
-             os.path.join(ROOT, "doc", "spectrum.png"))
-    wake(os.path.join(RUNS, "alsbiq.sim.wake", "spec", "wake", "typ_vin_0.5"),
-         os.path.join(ROOT, "doc", "wake.png"))
+def main(argv):
+    runs = argv[1] if len(argv) > 1 else RUNS
+    spectrum(os.path.join(runs, "sine", "typ"), os.path.join(ROOT, "doc", "spectrum.png"))
+    wake(os.path.join(runs, "wake", "typ_vin_0.5"), os.path.join(ROOT, "doc", "wake.png"))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
