@@ -1,76 +1,76 @@
 .subckt amp xp xn op on cmc ib en avdd avss
 
 * enable
-xmeninp enb en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmeninn enb en avss avss sg13_lv_nmos w=0.5u l=0.13u
+xmeninp enb en avdd avdd sg13_lv_pmos w=1u l=0.13u ; small inverter, enb only drives three 1 um pull-down gates
+xmeninn enb en avss avss sg13_lv_nmos w=0.5u l=0.13u ; half of xmeninp, the nmos is the stronger device
 
 * bias reference
 xmbias ib ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4 ; 10 ua reference unit, l matches every pmos mirror
 
 * cascode bias
-xmcassrc vcas ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4
+xmcassrc vcas ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4 ; matches xmbias, its 10 ua sets the drop across xrcas
 xmcasbias vcasd vcasd src avss sg13_lv_nmos w=4u l=0.3u ; same density as the cascodes
 xrcas vcas vcasd avss rppd w=2u l=116u ; 15 kohm from a copy of ib leaves 0.15 v across the output nmos at every corner
 
 * bleed bias
-xmbleedsrc nbleed ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4
-xmbleedbias nbleed nbleed src avss sg13_lv_nmos w=4u l=6u
+xmbleedsrc nbleed ib avdd avdd sg13_lv_pmos w=10u l=0.5u ng=4 ; matches xmbias, 10 ua into the bleed diode
+xmbleedbias nbleed nbleed src avss sg13_lv_nmos w=4u l=6u ; bleed reference at the sink length, xmbleedp is 4.8 times wider
 
 * input stage
 xmtail tail ib avdd avdd sg13_lv_pmos w=160u l=0.5u ng=64 ; 16 units, 160 ua
 xminp d1 xp tail tail sg13_lv_pmos w=160u l=0.5u ng=64 ; wide pair in weak inversion fits 0.35 v inputs at 1.08 v, area sets the offset
-xminn d2 xn tail tail sg13_lv_pmos w=160u l=0.5u ng=64
+xminn d2 xn tail tail sg13_lv_pmos w=160u l=0.5u ng=64 ; twin of xminp
 xmloadp d1 mid src avss sg13_lv_nmos w=16u l=1u ng=4 ; carries 40 % of the pair current, so its offset weighs less
-xmloadn d2 mid src avss sg13_lv_nmos w=16u l=1u ng=4
+xmloadn d2 mid src avss sg13_lv_nmos w=16u l=1u ng=4 ; matches xmloadp
 xmbleedp d1 nbleed src avss sg13_lv_nmos w=19.2u l=6u ng=4 ; long strong-inversion sinks take the other 48 ua with little gm
-xmbleedn d2 nbleed src avss sg13_lv_nmos w=19.2u l=6u ng=4
+xmbleedn d2 nbleed src avss sg13_lv_nmos w=19.2u l=6u ng=4 ; matches xmbleedp
 xrmidp d1 mid avss rppd w=1u l=155u ; 40 kohm sets the first-stage differential gain
-xrmidn d2 mid avss rppd w=1u l=155u
+xrmidn d2 mid avss rppd w=1u l=155u ; matches xrmidp
 
 * output stage
 xmoutp casp d1 src avss sg13_lv_nmos w=190u l=1u ng=38 ; 12 loads, about 340 ua
-xmoutn casn d2 src avss sg13_lv_nmos w=190u l=1u ng=38
+xmoutn casn d2 src avss sg13_lv_nmos w=190u l=1u ng=38 ; matches xmoutp
 xmcasp op vcas casp avss sg13_lv_nmos w=140u l=0.3u ng=28 ; the nmos alone gives a gain near 30, the cascode lifts the output stage to about 90
-xmcasn on vcas casn avss sg13_lv_nmos w=140u l=0.3u ng=28
+xmcasn on vcas casn avss sg13_lv_nmos w=140u l=0.3u ng=28 ; matches xmcasp
 xmsrcp op gfp avdd avdd sg13_lv_pmos w=300u l=0.5u ng=120 ; 8.5 times the replica diode
-xmsrcn on gfn avdd avdd sg13_lv_pmos w=300u l=0.5u ng=120
+xmsrcn on gfn avdd avdd sg13_lv_pmos w=300u l=0.5u ng=120 ; matches xmsrcp
 xmcmp op cmc avdd avdd sg13_lv_pmos w=20u l=0.5u ng=8 ; common-mode trim, twice the cmfb load
-xmcmn on cmc avdd avdd sg13_lv_pmos w=20u l=0.5u ng=8
+xmcmn on cmc avdd avdd sg13_lv_pmos w=20u l=0.5u ng=8 ; matches xmcmp
 
 * miller compensation
 xccp d1 op cap_cmim w=8u l=8u ; 0.1 pf, the feed-forward carries the rest of the compensation
-xccn d2 on cap_cmim w=8u l=8u
+xccn d2 on cap_cmim w=8u l=8u ; matches xccp
 
 * output source bias
 * a tenth-scale replica of the output nmos feeds the source diode, so the sources track the sinks
 * over corners and the common-mode loop only trims the remaining 15 %
-xmrep vrepc mid src avss sg13_lv_nmos w=19u l=1u ng=4
-xmrepc vbp vcas vrepc avss sg13_lv_nmos w=14u l=0.3u ng=3
-xmrepd vbp vbp avdd avdd sg13_lv_pmos w=35u l=0.5u ng=14
+xmrep vrepc mid src avss sg13_lv_nmos w=19u l=1u ng=4 ; a tenth of xmoutp, gated by the first-stage common mode
+xmrepc vbp vcas vrepc avss sg13_lv_nmos w=14u l=0.3u ng=3 ; a tenth of xmcasp, so xmrep sees the drain voltage of xmoutp
+xmrepd vbp vbp avdd avdd sg13_lv_pmos w=35u l=0.5u ng=14 ; diode with the xmsrcp length and 2.5 um fingers, so the ratio holds
 
 * feed-forward to the output sources
 * the opposite input reaches each source gate through cff, and rb carries the replica bias
 xcffp gfp xn cap_cmim w=60u l=60u ; 5.4 pf against the 0.9 pf source gate passes 86 % of the input
-xcffn gfn xp cap_cmim w=60u l=60u
+xcffn gfn xp cap_cmim w=60u l=60u ; matches xcffp
 xrbp vbp gfp avss rppd w=0.5u l=393u ; 200 kohm puts the coupling corner near 130 khz
-xrbn vbp gfn avss rppd w=0.5u l=393u
+xrbn vbp gfn avss rppd w=0.5u l=393u ; matches xrbp
 
 * power-down
-xmpuib ib en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmpuvbp vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmpugp gfp en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmpugn gfn en avdd avdd sg13_lv_pmos w=1u l=0.13u
+xmpuib ib en avdd avdd sg13_lv_pmos w=1u l=0.13u ; small pull-up, it only holds its node at avdd in power-down
+xmpuvbp vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u ; matches xmpuib
+xmpugp gfp en avdd avdd sg13_lv_pmos w=1u l=0.13u ; matches xmpuib
+xmpugn gfn en avdd avdd sg13_lv_pmos w=1u l=0.13u ; matches xmpuib
 * the outputs are pulled up as well, because the wide sources would otherwise leak into the network
 * capacitors for tens of microseconds
-xmpuop op en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmpuon on en avdd avdd sg13_lv_pmos w=1u l=0.13u
-xmpdmid mid enb src avss sg13_lv_nmos w=1u l=0.13u
-xmpdcas vcas enb src avss sg13_lv_nmos w=1u l=0.13u
-xmpdbleed nbleed enb src avss sg13_lv_nmos w=1u l=0.13u
+xmpuop op en avdd avdd sg13_lv_pmos w=1u l=0.13u ; matches xmpuib
+xmpuon on en avdd avdd sg13_lv_pmos w=1u l=0.13u ; matches xmpuib
+xmpdmid mid enb src avss sg13_lv_nmos w=1u l=0.13u ; small pull-down, ends on src behind both switches
+xmpdcas vcas enb src avss sg13_lv_nmos w=1u l=0.13u ; matches xmpdmid
+xmpdbleed nbleed enb src avss sg13_lv_nmos w=1u l=0.13u ; matches xmpdmid
 * every nmos shares one switched source node, so the switch drop does not upset the mirrors,
 * and the pull-downs end on it too, so every path to avss crosses both switches
-xmsa src en sw avss sg13_lv_nmos w=50u l=0.13u ng=10
-xmsb sw en avss avss sg13_lv_nmos w=50u l=0.13u ng=10
+xmsa src en sw avss sg13_lv_nmos w=50u l=0.13u ng=10 ; short and wide, carries every nmos current with a small drop
+xmsb sw en avss avss sg13_lv_nmos w=50u l=0.13u ng=10 ; matches xmsa, two in series cut the fast-corner leak
 
 * estimated wiring
 cwd1 d1 avss 5f

@@ -1,8 +1,8 @@
 .subckt bias vref en ib_amp ib_cmfb ib_dac ib_eld gate feedback reference tail avdd avss
 
 * enable
-xmpi enb en avdd avdd sg13_lv_pmos w=0.5u l=0.13u
-xmni enb en avss avss sg13_lv_nmos w=0.3u l=0.13u
+xmpi enb en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; small, en moves only at wake-up and power-down
+xmni enb en avss avss sg13_lv_nmos w=0.3u l=0.13u ; narrower nmos half of the enable inverter
 
 * reference filter
 xrf vref reference avss rppd w=2u l=77u ; one r1 unit, its noise stays below that of r_b
@@ -10,7 +10,7 @@ xcf reference avss cap_cmim w=30u l=30u ; corner near 12 mhz keeps the pair kick
 
 * supply switches
 xmps1 psw enb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ; wide, the drop eats the replica headroom at cold
-xmps2 ps enb psw avdd sg13_lv_pmos w=16u l=0.13u ng=2
+xmps2 ps enb psw avdd sg13_lv_pmos w=16u l=0.13u ng=2 ; twin of xmps1, two short switches in series leak little
 
 * pass device and copies
 xmp1 x1 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4 ; w/l sets the gate level inside the amplifier range, area sets the match to xmp4
@@ -20,10 +20,10 @@ xmp2c gaten cascode x2 x2 sg13_lv_pmos w=16u l=1u ng=4 ; equal to xmp1c
 
 * reference resistor
 * the pmos cascode gates sit at the middle tap, 0.2 v
-xrb1 feedback rb1 avss rppd w=2u l=77u
-xrb2 rb1 cascode avss rppd w=2u l=77u
-xrb3 cascode rb3 avss rppd w=2u l=77u
-xrb4 rb3 avss avss rppd w=2u l=77u
+xrb1 feedback rb1 avss rppd w=2u l=77u ; one r1 unit, 9.99 kohm, so full scale rests on a ratio
+xrb2 rb1 cascode avss rppd w=2u l=77u ; matches xrb1, four units make r_b = 40 kohm
+xrb3 cascode rb3 avss rppd w=2u l=77u ; twin of xrb1
+xrb4 rb3 avss avss rppd w=2u l=77u ; twin of xrb1
 
 * nmos mirror
 xmn1 gaten gaten ns avss sg13_lv_nmos w=8u l=4u ng=4 ; 2 um fingers, as in the outputs and the replica
@@ -36,51 +36,51 @@ xmr1c drain replica r1 avss sg13_lv_nmos w=4u l=1u ng=2 ; a quarter of an output
 xmr1 r1 r1 ns avss sg13_lv_nmos w=2u l=4u ; a quarter of xmn1
 
 * outputs
-xmna1 ca1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4
+xmna1 ca1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4 ; equal to xmn1, 10 ua out of ib_amp
 xmna1c ib_amp replica ca1 avss sg13_lv_nmos w=16u l=1u ng=8 ; weak inversion, saturated with the pin at 0.5 v. short l keeps the replica node light, it settled last at slow
-xmnb1 cb1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4
-xmnb1c ib_cmfb replica cb1 avss sg13_lv_nmos w=16u l=1u ng=8
-xmnd1 cd1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4
-xmnd1c ib_eld replica cd1 avss sg13_lv_nmos w=16u l=1u ng=8
+xmnb1 cb1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4 ; matches xmna1, 10 ua out of ib_cmfb
+xmnb1c ib_cmfb replica cb1 avss sg13_lv_nmos w=16u l=1u ng=8 ; twin of xmna1c
+xmnd1 cd1 gaten ns avss sg13_lv_nmos w=8u l=4u ng=4 ; matches xmna1, 10 ua out of ib_eld
+xmnd1c ib_eld replica cd1 avss sg13_lv_nmos w=16u l=1u ng=8 ; twin of xmna1c
 xmne1 tail gaten ns avss sg13_lv_nmos w=3u l=4u ; 3.75 ua error amplifier tail, no cascode so it starts with gaten
 
 * dac chain
 * ib_dac has its own copy at twice the current and a long strong-inversion mirror.
 * this keeps its random error near 0.3 % while the diode node still settles in time.
-xmp4a x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4
-xmp4b x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4
+xmp4a x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4 ; equal to xmp1, two of them give the 20 ua dac copy
+xmp4b x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4 ; twin of xmp4a
 xmp4c gated cascode x4 x4 sg13_lv_pmos w=32u l=1u ng=8 ; twice xmp1c, so xmp4 sits at the drain voltage of xmp1
 xmn5a d5 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; two units, the cascode makes the diode see the output's drain voltage
-xmn5b d5 gated ns avss sg13_lv_nmos w=8u l=12u ng=2
-xmn5c gated replica d5 avss sg13_lv_nmos w=32u l=1u ng=16
-xmnc1 cc1 gated ns avss sg13_lv_nmos w=8u l=12u ng=2
-xmnc1c ib_dac replica cc1 avss sg13_lv_nmos w=16u l=1u ng=8
+xmn5b d5 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; twin of xmn5a
+xmn5c gated replica d5 avss sg13_lv_nmos w=32u l=1u ng=16 ; twice xmnc1c at twice the current, same density
+xmnc1 cc1 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; one unit against xmn5a and xmn5b, halves 20 ua to 10 ua
+xmnc1c ib_dac replica cc1 avss sg13_lv_nmos w=16u l=1u ng=8 ; matches xmna1c
 
 * ground switches
-xmns1 ns en nsw avss sg13_lv_nmos w=8u l=0.13u
-xmns2 nsw en avss avss sg13_lv_nmos w=8u l=0.13u
+xmns1 ns en nsw avss sg13_lv_nmos w=8u l=0.13u ; wide, its drop comes off the output headroom
+xmns2 nsw en avss avss sg13_lv_nmos w=8u l=0.13u ; twin of xmns1, two short switches in series leak little
 
 * start-up
 * while feedback is low, start pulls the gate down, lends the amplifier a tail and lifts the cascode gates.
 * it releases once feedback is a few hundred millivolts up, and the amplifier finishes the step.
 xmpw probe avss ps avdd sg13_lv_pmos w=0.15u l=10u ; weak pull-up, a few hundred na
 xmnw probe feedback ns avss sg13_lv_nmos w=1u l=2u ; sets the release level
-xmpi1 probeb probe avdd avdd sg13_lv_pmos w=0.3u l=0.13u
-xmni1 probeb probe avss avss sg13_lv_nmos w=0.15u l=0.13u
-xmpi2 start probeb avdd avdd sg13_lv_pmos w=0.5u l=0.13u
-xmni2 start probeb avss avss sg13_lv_nmos w=0.3u l=0.13u
+xmpi1 probeb probe avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small gate load on probe, whose pull-up is weak
+xmni1 probeb probe avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, keeps the probe node light
+xmpi2 start probeb avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; wider, start drives the long kick gates
+xmni2 start probeb avss avss sg13_lv_nmos w=0.3u l=0.13u ; sized like xmni, start needs only logic levels
 xmnk gate start kick avss sg13_lv_nmos w=1.6u l=2u ; long, limits the gate slew so the release comes in time
-xmnt tail start kick avss sg13_lv_nmos w=0.6u l=2u
-xmnk2 kick en avss avss sg13_lv_nmos w=0.3u l=0.13u
+xmnt tail start kick avss sg13_lv_nmos w=0.6u l=2u ; long like xmnk and narrower, a small start-up tail loan
+xmnk2 kick en avss avss sg13_lv_nmos w=0.3u l=0.13u ; short series switch, no kick current in power-down
 xmnf ps start replica avss sg13_lv_nmos w=1u l=0.13u ; follower, stops a threshold below start
 xmnfd ps start gated avss sg13_lv_nmos w=0.5u l=0.13u ; precharges the dac diode node
 
 * power-down
-xmpg gate en avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+xmpg gate en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; small, parks the pass-device gate at avdd in power-down
 xmng gaten enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its leakage is a mirror error
-xmngd gated enb avss avss sg13_lv_nmos w=0.15u l=0.13u
-xmns probe enb avss avss sg13_lv_nmos w=0.15u l=0.13u
-xmnr replica enb avss avss sg13_lv_nmos w=0.15u l=0.13u
+xmngd gated enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; matches xmng, its leakage is a dac mirror error
+xmns probe enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its off leakage fights the weak probe pull-up
+xmnr replica enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, little off leakage on the cascode gate node
 
 * estimated wiring
 cw1 gate avss 5f

@@ -29,13 +29,12 @@ module sequencer #(
     else          release_sync <= {release_sync[0], 1'b1};
 
   // cycles since bias start, saturating
-  logic [$clog2(Last + 1)-1:0] count;
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n)                          count <= '0;
-    else if (release_sync[1] && count != Last) count <= count + 1'b1;
-
-  logic [$clog2(Last + 1)-1:0] count_next;
+  logic [$clog2(Last + 1)-1:0] count, count_next;
   assign count_next = (release_sync[1] && count != Last) ? count + 1'b1 : count;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) count <= '0;
+    else          count <= count_next;
 
   // registered outputs, cleared to the power-down state
   logic loop_on, released;

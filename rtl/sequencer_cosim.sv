@@ -7,8 +7,8 @@ module sequencer_cosim (
     output logic [4:0] out
 );
 
-  // adc_bridge passes through x between its thresholds, which would give
-  // two posedges for every rising clock edge, so x is read as the old level's side
+  // adc_bridge passes through x between its thresholds, which would give two
+  // posedges for every rising clock edge, so x reads as low on clk and pd and as high on rst_n
   logic clk, pd, rst_n;
   assign clk   = in[2] === 1'b1;
   assign pd    = in[1] === 1'b1;
