@@ -21,25 +21,33 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 ## Results
 
-Figures from the schematic with estimated wire loads and the kit's junction areas. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the loop model yet. Each run named here is `signoff sim signoff/alsbiq.toml BENCH`, at the corner given, on the sources of this commit.
+Figures from the schematic with estimated wire loads and the kit's junction areas. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet. The sine figure comes from `signoff sim signoff/alsbiq.toml sine --corner typ`, every other figure from `signoff run` of signoff/alsbiq.toml without its sine bench, both on the netlists of this commit. CI runs the whole configuration on every landing.
 
 | figure | limit | value | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| amplifier unity-gain frequency, loaded | at least 75 MHz | 80.0 (slow) to 125.0 (cold) MHz | all four | schematic | amp_ac |
-| amplifier loop phase margin | at least 45 deg | 61.5 (cold) to 88.9 (fast) deg | all four | schematic | amp_stb |
-| common-mode loop phase margin | at least 45 deg | 80.7 (cold) to 115.6 (slow) deg | all four | schematic | cmfb_stb |
-| bias loop phase margin | at least 45 deg | 47.4 (cold) to 62.8 (slow) deg | all four | schematic | bias_stb |
-| bias start-up to 1 % | at most 300 ns | 208.6 (cold) to 299.2 (slow) ns | all four | schematic | bias_start |
+| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 65.9 dB | typ | schematic | sine |
+| amplifier unity-gain frequency, loaded | at least 75 MHz | 80.3 (slow) to 125.0 (cold) MHz | all four | schematic | amp_ac |
+| amplifier loop phase margin | at least 45 deg | 61.5 (cold) to 88.5 deg | all four | schematic | amp_stb |
+| common-mode loop phase margin | at least 45 deg | 80.8 (cold) to 115.6 deg | all four | schematic | cmfb_stb |
+| bias loop phase margin | at least 45 deg | 47.4 (cold) to 62.8 deg | all four | schematic | bias_stb |
+| bias start-up to 1 % | at most 300 ns | 208.6 to 299.2 (slow) ns | all four | schematic | bias_start |
 | clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.01 (fast) to 1.91 (cold) ns | all four | schematic | loop_delay |
+| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.19 to 0.43 ps | all four | schematic | loop_delay |
 | power-down release to valid | at most 1 us | 0.626 us | all four, vin -0.5, 0, 0.5 FS | schematic | wake |
 | 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (slow) FS | all four, vin -0.5, 0, 0.5 FS | schematic | wake |
+| the same under mismatch, 6 samples | at most 0.03 FS | 0 to 0.02 FS | typ, vin -0.5, 0.5 FS | schematic | wake |
 | supply power, converting | at most 3.0 mW | 1.43 mW | typ | schematic | power |
-| power-down analog supply current | at most 3 uA | 1.22 uA | fast | schematic | powerdown |
-| SNDR, -6 dBFS tone, 2048 cycles | at least 58 dB | see the CI log | typ | schematic | sine |
+| power-down analog supply current, clock running | at most 3 uA | 1.22 uA | fast | schematic | powerdown |
 | in-band input-referred noise (stretch) | at most 25 uV rms | 278 (fast) to 303 (cold) uV rms, not met | all four | .noise estimate | noise |
 | SNDR, -6 dBFS, worst corner | at least 62 dB | not built | | model | |
 
-The noise figure is an estimate from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis. It counts the DAC tail's noise as fully differential, which overstates it for a -6 dBFS tone. Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The peak differential swing of the amplifier in the sine run is 0.336 V. The noise figure is an estimate from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis. It counts the DAC tail's noise as fully differential, which overstates it for a -6 dBFS tone, and it is dominated by flicker noise of the DAC's mirrors (doc/failures/dac-flicker-noise.rst). Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+
+![Spectrum of the bitstream](doc/spectrum.png)
+
+![Wake-up](doc/wake.png)
+
+The two plots are made by `make plots` (doc/plots.py) from the sine run at typ and the wake run at typ and +0.5 FS named above.
 
 ## Ports
 
@@ -89,7 +97,7 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 | rtl | the sequencer, its d_cosim wrapper and its Icarus bench |
 | signoff | the configuration, the copy of the locked limits, the pending list |
 | tests | pytest tests of the measurement code |
-| doc | design review, loop coefficients, design failure notes |
+| doc | design review, loop coefficients, design failure notes, the datasheet plots and their generator |
 
 ## Simulation time
 
