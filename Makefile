@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl sequencer-sim sim pytest signoff test plots clean
+.PHONY: all rtl sequencer-sim sim pytest signoff test plots crossings clean
 
 all: rtl
 
@@ -38,6 +38,19 @@ signoff: rtl
 	done; exit $$status
 
 test: sequencer-sim pytest signoff
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := fast_low cold_bcs fast_wcs slow_bcs
+CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start loop_delay
+
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	  done; \
+	  signoff sim benches/crossings.toml wake --corner $$corner --at vin=0.5 --samples 0; \
+	done 2>&1 | tee build/crossings/log.txt
 
 # datasheet curves from the sine and wake runs at typ
 plots:

@@ -86,7 +86,7 @@ python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner.
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges that the locked corners leave out (results in doc/crossings.rst).
 
 ## Repository
 
@@ -97,7 +97,7 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 | rtl | the sequencer, its d_cosim wrapper and its Icarus bench |
 | signoff | the configuration, the copy of the locked limits, the pending list |
 | tests | pytest tests of the measurement code |
-| doc | design review, loop coefficients, design failure notes, the datasheet plots and their generator |
+| doc | design review, loop coefficients, crossings of the ranges, design failure notes, the datasheet plots and their generator |
 
 ## Simulation time
 
