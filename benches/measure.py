@@ -105,14 +105,19 @@ def shortest_pulse(time, voltage, threshold):
     return float(min(widths))
 
 
+def power_spectrum(bits):
+    """Hann-windowed power spectrum of a bitstream less its mean, bins 0 to N/2."""
+    bits = np.asarray(bits, dtype=float)
+    return np.abs(np.fft.rfft((bits - bits.mean()) * np.hanning(bits.size))) ** 2
+
+
 def sndr(bits, sample_rate, band, signal_frequency):
     """SNDR in dB of a bitstream's tone, Hann window, noise and harmonics in band."""
     bits = np.asarray(bits, dtype=float)
     count = bits.size
     if count < 256:
         raise MeasureError("a spectrum needs at least 256 samples")
-    window = np.hanning(count)
-    spectrum = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    spectrum = power_spectrum(bits)
     resolution = sample_rate / count
     band_bins = int(math.floor(band / resolution))
     signal_bin = int(round(signal_frequency / resolution))

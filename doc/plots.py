@@ -28,8 +28,7 @@ def spectrum(folder, output):
     bits = measure.sample_bits(time, dout, first_fall, post.PERIOD, 2048, 0.6)
     value = measure.sndr(bits, 1 / post.PERIOD, 500e3, 97.65625e3)
 
-    window = np.hanning(bits.size)
-    power = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    power = measure.power_spectrum(bits)
     power /= power.max()
     frequency = np.fft.rfftfreq(bits.size, post.PERIOD)
 
