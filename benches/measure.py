@@ -130,3 +130,82 @@ def sndr(bits, sample_rate, band, signal_frequency):
     if noise <= 0 or signal <= 0:
         raise MeasureError("no signal or no noise in band")
     return 10 * math.log10(signal / noise)
+
+
+# noise routes, first match wins; every device of the noise deck must fall in one
+NOISE_ROUTES = [
+    ("additive", "xdac.xp[pn][0-9]"),
+    ("additive", "xdac.x[pc][cn][0-9]"),
+    ("reference", "xdac.*"),
+    ("reference", "xbias.*"),
+    ("reference", "xbiasamp.*"),
+    ("reference", "rref"),
+    ("additive", "xsabnet.*"),
+    ("additive", "xamp.*"),
+    ("additive", "xcmfb.*"),
+    ("additive", "xeld.*"),
+    ("additive", "xcomparator.*"),
+    ("additive", "rin[pn]"),
+    ("bench", "r[a-z]*"),
+]
+
+TOTAL = "inoise_total"
+
+
+def read_noise_contributions(path):
+    """Integrated input-referred noise of each device, from ngspice's print of the noise2 plot."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition(" = ")
+        try:
+            number_value = float(value)
+        except ValueError:
+            number_value = None
+        if not equals or number_value is None or not math.isfinite(number_value):
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+        if name.startswith(TOTAL):
+            values[name] = number_value
+    if TOTAL not in values:
+        raise MeasureError(f"{path}: no {TOTAL}")
+    return values
+
+
+def device_totals(values):
+    """Each device's total, dropping its parts (a part's name is its device's name and a suffix)."""
+    names = [name for name in values if name != TOTAL]
+    totals = {}
+    for name in names:
+        if any(name != other and name.startswith(other) and name[len(other)] in "_ "
+               for other in names):
+            continue
+        key = name[len(TOTAL) + 1:]
+        words = key.split(".")
+        instance = ".".join(words[1:-1]) if len(words) > 2 else key
+        totals[instance] = math.hypot(totals.get(instance, 0.0), values[name])
+    return totals
+
+
+def noise_routes(values, routes=NOISE_ROUTES, tolerance=0.02):
+    """Root-sum-square noise of each route; fails on a device in no route or totals that disagree."""
+    import fnmatch
+
+    sums = {}
+    for instance, value in device_totals(values).items():
+        route = next((group for group, pattern in routes if fnmatch.fnmatchcase(instance, pattern)),
+                     None)
+        if route is None:
+            raise MeasureError(f"device {instance} is in no noise route")
+        sums[route] = sums.get(route, 0.0) + value ** 2
+
+    total = values[TOTAL]
+    if total <= 0 or abs(math.sqrt(sum(sums.values())) / total - 1) > tolerance:
+        raise MeasureError("the devices do not add up to the total noise")
+    return {route: math.sqrt(power) for route, power in sums.items()}

@@ -47,9 +47,11 @@ xdac xp xn d db ib_dac en avdd avss dac
 .control
 set num_threads=1
 * ngspice sums the noise over its own points, so 200 a decade keeps the total within 1 %
-noise v(op,on) vdiff dec 200 10 500k
+* the last argument adds each device's integrated share to the noise2 plot
+noise v(op,on) vdiff dec 200 10 500k 1
 setplot noise2
 let total = inoise_total * 1e6
 echo "vin_uvrms = $&total"
+print all > noise_devices.txt
 .endc
 .end

@@ -70,6 +70,13 @@ def sine(arguments):
     print(f"swing_peak_v = {float(abs(swing[settled]).max()):.4f}")
 
 
+def noise(arguments):
+    values = measure.read_noise_contributions(run_folder_file(arguments.file))
+    routes = measure.noise_routes(values)
+    for route in ("additive", "reference"):
+        print(f"{route}_uvrms = {routes.get(route, 0.0) * 1e6:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="post.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,6 +103,10 @@ def main(argv=None):
     command.add_argument("--band", type=float, default=500e3)
     command.add_argument("--vdd", type=float)
     command.set_defaults(run=sine)
+
+    command = commands.add_parser("noise", help="in-band noise of each route from the device shares")
+    command.add_argument("file")
+    command.set_defaults(run=noise)
 
     arguments = parser.parse_args(argv)
     try:

@@ -15,6 +15,8 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
+set xtrtol=7
 save i(vavdd) i(vdvdd) v(valid) v(avdd) v(half)
 tran 0.5n 2.0u
 meas tran valid_at when v(valid)=v(half) rise=1

@@ -12,6 +12,8 @@ vinn vinn_s 0 sin({vicm} -0.15 97.65625k)
 
 .control
 set num_threads=1
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
+set xtrtol=7
 set wr_singlescale
 save v(dout) v(xdut.op) v(xdut.on)
 tran 0.5n 42.3u

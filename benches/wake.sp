@@ -11,6 +11,8 @@ vinn vinn_s 0 {vicm - 0.3*vin}
 
 .control
 set num_threads=1
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
+set xtrtol=7
 set wr_singlescale
 save v(pd) v(valid) v(dout) v(xdut.xp) v(xdut.xn) v(xdut.xcomparator.gclk)
 tran 0.5n 2.9u
