@@ -10,21 +10,19 @@ creference vref 0 1p
 xbias vref en ib_amp ib_cmfb ib_dac ib_eld gate feedback reference tail avdd 0 bias
 xamp feedback reference gate tail en avdd 0 biasamp
 
-* consumers, each a diode-connected pmos, the dac one through an ammeter
-xload1 ib_amp ib_amp avdd avdd sg13_lv_pmos w=16u l=2u
-xload2 ib_cmfb ib_cmfb avdd avdd sg13_lv_pmos w=16u l=2u
-xload3 dac_load dac_load avdd avdd sg13_lv_pmos w=16u l=2u
-vdac dac_load ib_dac 0
-xload4 ib_eld ib_eld avdd avdd sg13_lv_pmos w=16u l=2u
+* consumers, the dac's steering held as before loop start
+.include $ROOT/benches/bias_loads.inc
+vsteer steer_s 0 0
+rsteer steer_s steer 1k
 
 .options method=gear reltol=1e-4
-.save i(vdac)
+.save i(vload_dac)
 
 .control
 set num_threads=1
 tran 0.1n 1.1u 0 0.5n
 let start = 100.05e-9
-let current = i(vdac)
+let current = i(vload_dac)
 let points = length(time)
 let final = current[points - 1]
 let band = 0.01*abs(final)

@@ -14,11 +14,10 @@ xamp feedback reference amp_out tail en avdd 0 biasamp
 vinject amp_out gate dc 0 ac 1
 iinject 0 gate dc 0 ac 0
 
-* consumers, each a diode-connected pmos
-xload1 ib_amp ib_amp avdd avdd sg13_lv_pmos w=16u l=2u
-xload2 ib_cmfb ib_cmfb avdd avdd sg13_lv_pmos w=16u l=2u
-xload3 ib_dac ib_dac avdd avdd sg13_lv_pmos w=16u l=2u
-xload4 ib_eld ib_eld avdd avdd sg13_lv_pmos w=16u l=2u
+* consumers, the dac's steering held as before loop start
+.include $ROOT/benches/bias_loads.inc
+vsteer steer_s 0 0
+rsteer steer_s steer 1k
 
 .options method=gear reltol=1e-4
 .save v(amp_out) v(gate) i(vinject)

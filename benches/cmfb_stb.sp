@@ -42,7 +42,7 @@ xnet vinp vinn xp xn op on rst avdd avss sabnet
 xcmfb op on cmco ibcm en avdd avss cmfb
 
 * dac with d held high
-xdac xp xn d db ibdac en avdd avss dac
+xdac xp xn d db ibdac en en avdd avss dac
 
 * summing node and comparator, d held high and the clock held low
 xeld op on sp sn d db ibeld en avdd avss eld

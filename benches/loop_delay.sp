@@ -46,7 +46,7 @@ xne ibe bref 0 0 sg13_lv_nmos w=2u l=2u
 * devices under test
 xeld op on sp sn d db ibe en vdde 0 eld
 xcmp sp sn clk en d db dout vddc 0 comparator
-xdac xpd xnd d db ibd en vddd 0 dac
+xdac xpd xnd d db ibd en en vddd 0 dac
 cdout dout 0 50f ; macro pin load
 
 * ammeters in the dac outputs

@@ -42,7 +42,7 @@ xcmfb op on cmc ib_cmfb en avdd avss cmfb
 xsabnet vinp vinn xp xn op on rst avdd avss sabnet
 xeld op on sp sn d db ib_eld en avdd avss eld
 xcomparator sp sn clk en dq dqb dout avdd avss comparator
-xdac xp xn d db ib_dac en avdd avss dac
+xdac xp xn d db ib_dac en en avdd avss dac
 
 .control
 set num_threads=1

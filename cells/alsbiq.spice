@@ -25,7 +25,7 @@ xsabnet vinp vinn xp xn op on int_rst avdd avss sabnet
 * quantizer and feedback
 xeld op on sp sn d db ib_eld dac_en avdd avss eld
 xcomparator sp sn clk clk_en d db dout avdd avss comparator
-xdac xp xn d db ib_dac dac_en avdd avss dac
+xdac xp xn d db ib_dac bias_en dac_en avdd avss dac
 
 * estimated wiring
 cw_bias_en bias_en avss 20f

@@ -64,7 +64,8 @@ xmns2 nsw en avss avss sg13_lv_nmos w=8u l=0.13u ; twin of xmns1, two short swit
 * while feedback is low, start pulls the gate down, lends the amplifier a tail and lifts the cascode gates.
 * it releases once feedback is a few hundred millivolts up, and the amplifier finishes the step.
 xmpw probe avss ps avdd sg13_lv_pmos w=0.15u l=10u ; weak pull-up, a few hundred na
-xmnw probe feedback ns avss sg13_lv_nmos w=1u l=2u ; sets the release level
+xmnw probe feedback ns avss sg13_lv_nmos w=0.5u l=4u ; weak, releases late so the amplifier takes over near its final level
+xmnh probe gaten ns avss sg13_lv_nmos w=0.5u l=1u ; holds the start-up released while the mirror runs, so an undershoot of feedback cannot fire it again
 xmpi1 probeb probe avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small gate load on probe, whose pull-up is weak
 xmni1 probeb probe avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, keeps the probe node light
 xmpi2 start probeb avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; wider, start drives the long kick gates

@@ -13,8 +13,8 @@ xmnkc sinkg cascn sinkd avss sg13_lv_nmos w=8u l=2u ng=2 ; cascode of the sink b
 xmnk sinkd sinkg ns avss sg13_lv_nmos w=16u l=8u ng=2 ; shorter than the sinks so the bias node settles fast, the ratio needs no precision
 
 * input pair
-xmpa folda plus source source sg13_lv_pmos w=20u l=2.5u ng=2 ; own well, weak inversion, 0.45 mv sigma for the pair
-xmpb foldb minus source source sg13_lv_pmos w=20u l=2.5u ng=2 ; twin of xmpa
+xmpa folda plus source source sg13_lv_pmos w=10u l=2.5u ng=2 ; own well, weak inversion; half the gate of the first cut moves the feedback pole above the loop crossing, 0.65 mv sigma
+xmpb foldb minus source source sg13_lv_pmos w=10u l=2.5u ng=2 ; twin of xmpa
 
 * folding sinks and cascodes
 * folded so that the output can reach the gate level of the pass device at every corner

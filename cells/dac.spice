@@ -1,4 +1,4 @@
-.subckt dac xp xn d db ib en avdd avss
+.subckt dac xp xn d db ib en steer avdd avss
 
 * enable
 xenbp enb en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; small, en moves only at wake-up and power-down
@@ -26,7 +26,7 @@ xnb vbpc vbn ns avss sg13_lv_nmos w=8u l=8u ; same unit as the tail, about 10 ua
 * vbpc high holds the cascodes off, which holds vbn and so vbpc where they are, so a zero-current state exists
 * while vbn is low the start node pulls vbpc down
 xsup start avss ps avdd sg13_lv_pmos w=0.15u l=10u ; weak, about 0.2 ua
-xsus start vbn ns avss sg13_lv_nmos w=2u l=1u ; releases once vbn passes about 0.3 v
+xsus start vbn ns avss sg13_lv_nmos w=0.5u l=2u ; weak, so it releases above the zero-current level of vbn also at ff and 125 c
 xsuk vbpc start ns avss sg13_lv_nmos w=1u l=0.13u ; short, so it does not leak once released
 
 * nmos replica
@@ -64,10 +64,15 @@ xsp xp gp tail avss sg13_lv_nmos w=8u l=0.13u ; short for speed, wide so the tai
 xsn xn gn tail avss sg13_lv_nmos w=8u l=0.13u ; twin of xsp
 
 * switch drivers
+* nand gates hold both switches on until steer rises, so the tail runs and settles from en on
 xdpp gp db avdd avdd sg13_lv_pmos w=2u l=0.13u ; strong rise and weak fall make the switches overlap at the crossing
-xdpn gp db avss avss sg13_lv_nmos w=0.3u l=0.13u ; narrow, gives gp its weak fall
+xdpn gp db dps avss sg13_lv_nmos w=0.4u l=0.13u ; narrow, with xdps it gives gp the weak fall of a 0.3 um device
+xdps dps steer avss avss sg13_lv_nmos w=1.2u l=0.13u ; wide series switch, static while converting
+xdpq gp steer avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small, only holds gp high before steer
 xdnp gn d avdd avdd sg13_lv_pmos w=2u l=0.13u ; matches xdpp
-xdnn gn d avss avss sg13_lv_nmos w=0.3u l=0.13u ; matches xdpn
+xdnn gn d dns avss sg13_lv_nmos w=0.4u l=0.13u ; matches xdpn
+xdns dns steer avss avss sg13_lv_nmos w=1.2u l=0.13u ; matches xdps
+xdnq gn steer avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; matches xdpq
 
 * estimated wiring
 cw1 ib avss 5f

@@ -1,0 +1,45 @@
+dac start-up, bias enable to the tail current within 1 %
+
+vsupply avdd 0 {vdd}
+venable enable 0 pulse(0 {vdd} 100n 100p 100p 2u 4u)
+renable enable en 1k
+vreference reference_source 0 {vref}
+rreference reference_source vref 1k
+creference vref 0 1p
+
+xbias vref en ib_amp ib_cmfb ib_dac ib_eld gate feedback reference tail avdd 0 bias
+xamp feedback reference gate tail en avdd 0 biasamp
+
+* the blocks as in the bias start step, with the decision steering the whole tail into xp
+.include $ROOT/benches/bias_loads.inc
+vsteer steer_s 0 {vdd}
+rsteer steer_s steer 1k
+
+.options method=gear reltol=1e-4
+.save i(vload_xp) i(vload_xn)
+
+.control
+set num_threads=1
+tran 0.1n 1.1u 0 0.5n
+let start = 100.05e-9
+
+* the sources are equal, so the difference of the pin currents is the tail
+let current = i(vload_xn) - i(vload_xp)
+let points = length(time)
+let final = current[points - 1]
+let band = 0.01*abs(final)
+let index = points - 1
+while index > 0
+  if abs(current[index] - final) > band
+    break
+  end
+  let index = index - 1
+end
+if index > 0 & abs(final) > 30e-6
+  let settle = (time[index + 1] - start)*1e9
+  let tail = final*1e6
+  echo "settle_ns = $&settle"
+  echo "tail_ua = $&tail"
+end
+.endc
+.end
