@@ -39,18 +39,17 @@ signoff: rtl
 
 test: sequencer-sim pytest signoff
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-CROSSINGS := fast_low cold_bcs fast_wcs slow_bcs
-CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start loop_delay
+# each block's shortest bench and the wake-up at every crossing of the ranges, outside CI
+CROSSINGS := $(shell sed -n 's/^name = "\(.._1[03][28]_.*\)"/\1/p' benches/crossings.toml | tr '\n' ',' | sed 's/,$$//')
+CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise
+JOBS ?= 8
 
 crossings: rtl
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner; \
-	  done; \
-	  signoff sim benches/crossings.toml wake --corner $$corner --at vin=0.5 --samples 0; \
-	done 2>&1 | tee build/crossings/log.txt
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
+	signoff sim benches/crossings.toml wake --corner $(CROSSINGS) --at vin=-0.5,0.5 --samples 0 -j $(JOBS) \
+	  --out build/crossings/wake 2>&1 | tee build/crossings/wake.txt
 
 # datasheet curves from the sine and wake runs at typ
 plots:
