@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl sequencer-sim sim pytest signoff test plots crossings clean
+.PHONY: all rtl sequencer-sim sim pytest signoff test plots crossings mismatch clean
 
 all: rtl
 
@@ -50,6 +50,12 @@ crossings: rtl
 	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
 	signoff sim benches/crossings.toml wake --corner $(CROSSINGS) --at vin=-0.5,0.5 --samples 0 -j $(JOBS) \
 	  --out build/crossings/wake 2>&1 | tee build/crossings/wake.txt
+
+# thirty fixed-seed mismatch samples of the wake-up at typ, outside CI
+mismatch: rtl
+	mkdir -p build/mismatch
+	signoff sim signoff/alsbiq.toml wake --corner typ --at vin=-0.5,0.5 --samples 30 -j $(JOBS) \
+	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
 
 # datasheet curves from the sine and wake runs at typ
 plots:

@@ -1,70 +1,262 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench was run once outside CI at four crossings of the specification's ranges that the locked corners do not cover: fast transistors and hot at low supply, slow transistors and cold with best-case passives, fast transistors and hot with worst-case passives, and slow transistors and hot with best-case passives. The run is ``make crossings`` (benches/crossings.toml, which adds these corners to signoff/alsbiq.toml), on the schematic netlists of the commit that added this page, with one ``signoff sim`` a bench and corner.
+Each block's shortest bench and the wake-up at -0.5 and +0.5 FS were run once outside CI at all sixteen combinations of ss and ff transistors, 1.08 and 1.32 V, -40 and 125 C, and worst-case (wcs) and best-case (bcs) passives. The run is ``make crossings`` (benches/crossings.toml, which adds these corners to signoff/alsbiq.toml), on the schematic netlists of the commit that added this page, with one ``signoff sim`` for the blocks and one for the wake-up. The amplifier, its common-mode feedback and the network are not drawn yet, so no figure here comes from an extraction. Where the wake-up was run at two inputs, the worse of the two is given.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - fast_low (ff, 1.08 V, 125 C, bcs)
-     - cold_bcs (ss, 1.08 V, -40 C, bcs)
-     - fast_wcs (ff, 1.32 V, 125 C, wcs)
-     - slow_bcs (ss, 1.08 V, 125 C, bcs)
-   * - amp_ac.ugf_mhz
+   * - Crossing
+     - amp_ac.ugf_mhz
+     - amp_stb.pm_deg
+     - cmfb_stb.pm_deg
+     - bias_stb.pm_deg
+     - bias_start.settle_ns
+     - dac_start.settle_ns
+     - loop_delay.delay_ns
+     - loop_delay.spread_ps
+     - noise.additive_uvrms
+     - noise.reference_uvrms
+     - noise.vin_uvrms
+     - wake.valid_us, -0.5 and +0.5 FS
+     - wake.mean_error_fs, -0.5 and +0.5 FS
+   * - Limit
      - at least 75
-     - 101.9
-     - 155.2
-     - 86.3
-     - 97.7
-   * - amp_stb.pm_deg
      - at least 45
-     - 88.4
-     - 60.8
-     - 86.4
-     - 84.5
-   * - cmfb_stb.pm_deg
      - at least 45
-     - 111.1
-     - 74.0
-     - 113.8
-     - 109.5
-   * - bias_stb.pm_deg
      - at least 45
-     - 62.2
-     - 50.3
-     - 59.5
-     - 66.3
-   * - bias_start.settle_ns
      - at most 300
-     - 287.2
-     - 206.5
-     - 212.2
-     - 311.8, missed
-   * - loop_delay.delay_ns
+     - at most 396
      - at most 4
-     - 1.22
-     - 1.88
-     - 1.03
-     - 1.77
-   * - loop_delay.spread_ps
      - at most 5
-     - 0.57
-     - 0.33
-     - 0.15
-     - 0.22
-   * - wake.valid_us at +0.5 FS
+     - at most 40
+     - at most 150
+     - at most 25 (stretch)
      - at most 1
-     - 0.626
-     - 0.626
-     - 0.626
-     - 0.626
-   * - wake.mean_error_fs at +0.5 FS
      - at most 0.03
+   * - ss, 1.08 V, -40 C, wcs
+     - 125
+     - 61.5
+     - 80.78
+     - 60.85
+     - 222.3
+     - 355.1
+     - 1.908
+     - 0.38
+     - 79.86, missed
+     - 294.8, missed
+     - 305.4, missed
+     - 0.626
      - 0
+   * - ss, 1.08 V, -40 C, bcs
+     - 155.2
+     - 60.76
+     - 74.04
+     - 63.34
+     - 229.6
+     - 314.1
+     - 1.886
+     - 0.34
+     - 73.79, missed
+     - 268.6, missed
+     - 278.6, missed
+     - 0.626
      - 0
+   * - ss, 1.08 V, 125 C, wcs
+     - 80.27
+     - 82.21
+     - 115.6
+     - 70.7
+     - 291.1
+     - 401.8, missed
+     - 1.792
+     - 0.18
+     - 80.47, missed
+     - 295.5, missed
+     - 306.2, missed
+     - 0.626
      - 0
+   * - ss, 1.08 V, 125 C, bcs
+     - 97.74
+     - 84.47
+     - 109.5
+     - 73.58
+     - 309.8, missed
+     - 384.5
+     - 1.771
+     - 0.26
+     - 74.06, missed
+     - 267.8, missed
+     - 277.8, missed
+     - 0.626
+     - 0
+   * - ss, 1.32 V, -40 C, wcs
+     - 132.7
+     - 62.77
+     - 111
+     - 59.21
+     - 202.9
+     - 325.9
+     - 1.461
+     - 1.67
+     - 82.32, missed
+     - 304.9, missed
+     - 315.8, missed
+     - 0.626
+     - 0
+   * - ss, 1.32 V, -40 C, bcs
+     - 164.9
+     - 61.8
+     - 93.04
+     - 61.35
+     - 196.7
+     - 264.8
+     - 1.436
+     - 1.62
+     - 76.11, missed
+     - 278.2, missed
+     - 288.4, missed
+     - 0.626
+     - 0
+   * - ss, 1.32 V, 125 C, wcs
+     - 83.06
+     - 82.81
+     - 113.1
+     - 69.76
+     - 295.7
+     - 300.7
+     - 1.403
+     - 0.35
+     - 82.11, missed
+     - 301.5, missed
+     - 312.5, missed
+     - 0.626
+     - 0
+   * - ss, 1.32 V, 125 C, bcs
+     - 101.2
+     - 84.95
+     - 107.9
+     - 70.96
+     - 225.7
+     - 257.6
+     - 1.354
+     - 1.06
+     - 75.87, missed
+     - 274.3, missed
+     - 284.6, missed
+     - 0.626
+     - 0
+   * - ff, 1.08 V, -40 C, wcs
+     - 132.7
+     - 62.45
+     - 87.69
+     - 59.15
+     - 201.1
+     - 324.8
+     - 1.122
+     - 0.07
+     - 77.85, missed
+     - 292.8, missed
+     - 302.9, missed
+     - 0.626
+     - 0
+   * - ff, 1.08 V, -40 C, bcs
+     - 164.6
+     - 61.43
+     - 81.05
+     - 61.33
+     - 192.3
+     - 280.4
+     - 1.081
+     - 0.6
+     - 71.88, missed
+     - 266.3, missed
+     - 275.9, missed
+     - 0.626
+     - 0
+   * - ff, 1.08 V, 125 C, wcs
+     - 83.7
+     - 86.08
+     - 116.5
+     - 69.05
+     - 257.8
+     - 330.5
+     - 1.261
+     - 0.14
+     - 79.81, missed
+     - 298.7, missed
+     - 309.1, missed
+     - 0.626
+     - 0.02
+   * - ff, 1.08 V, 125 C, bcs
+     - 101.9
+     - 88.34
+     - 111.1
+     - 70.48
+     - 267.3
+     - 359.8
+     - 1.224
+     - 0.53
+     - 73.73, missed
+     - 269.7, missed
+     - 279.6, missed
+     - 0.626
+     - 0.02
+   * - ff, 1.32 V, -40 C, wcs
+     - 138.7
+     - 63.59
+     - 112.2
+     - 58.08
+     - 194.6
+     - 203.2
+     - 0.8702
+     - 0.699
+     - 78.98, missed
+     - 297.5, missed
+     - 307.8, missed
+     - 0.626
+     - 0.02
+   * - ff, 1.32 V, -40 C, bcs
+     - 172.1
+     - 62.37
+     - 109.4
+     - 60.32
+     - 188.7
+     - 235.5
+     - 0.8573
+     - 0.577
+     - 73.03, missed
+     - 271.2, missed
+     - 280.8, missed
+     - 0.626
+     - 0
+   * - ff, 1.32 V, 125 C, wcs
+     - 86.37
+     - 86.36
+     - 113.8
+     - 68.5
+     - 303.8, missed
+     - 351.3
+     - 1.028
+     - 0.14
+     - 80.72, missed
+     - 302.6, missed
+     - 313.2, missed
+     - 0.626
+     - 0.02
+   * - ff, 1.32 V, 125 C, bcs
+     - 105.4
+     - 88.46
+     - 109.1
+     - 69.89
+     - 208.7
+     - 212.6
+     - 1.008
+     - 0.24
+     - 74.81, missed
+     - 274.2, missed
+     - 284.3, missed
+     - 0.626
      - 0.02
 
-The bias generator misses its 300 ns start-up row at slow transistors, 125 C and best-case passives by 12 ns. The cause was not traced at this crossing. It shares slow transistors at 125 C with the locked slow corner, which settles in 299 ns for the reasons in doc/failures/bias-mismatch-settling.rst. The case is listed in signoff/pending. The wake-up schedule gives the bias 400 ns, so the macro still converts there, as the wake row shows.
+The bias generator misses its 300 ns row at ss, 1.08 V, 125 C with best-case passives (309.8 ns) and at ff, 1.32 V, 125 C with worst-case passives (303.8 ns). The DAC's tail reaches 1 % in 401.8 ns at the locked slow corner against the 396 ns that keep 10 % margin to release, and within it at every crossing. The wake-up still converts at every crossing, with a mean error of at most 0.02 FS. The two noise routes miss their budgets everywhere (doc/failures/dac-flicker-noise.rst). Each miss stands in signoff/pending with its figure.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and with behavioural loop models, not circuit simulation. A second review of the plan added one case (the last row of the table). Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it in this repository. Rows whose covering run is not built yet are listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and with behavioural loop models, not circuit simulation. A second review of the plan added one case. A review of the first landing, made from its netlists, reruns of its benches at crossings of the ranges and its noise split device by device, added the eight cases that follow it. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it in this repository. Rows whose covering run is not built yet are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -59,5 +59,37 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - The decision is retimed by a latch on a delayed clock before it reaches the DAC and the ELD DAC.
      - Row ``loop_delay_spread`` of the project's own configuration at every corner. The delay curve in the loop model is pending.
+   * - At ss, 1.32 V, -40 C with worst-case passives the bias loop does not settle: the feedback node swings between 0.39 and 0.70 V for the whole microsecond of bias_start, and the whole macro's wake run there is off by 0.16 FS. The bias benches loaded the outputs with small diodes, not with the blocks.
+     - high
+     - Both bias benches load the generator with the network, amplifier, common-mode feedback, ELD DAC and DAC as during the bias start step. The cause was the start-up firing again on each undershoot of the feedback node, because its release level sits just below vref at that crossing (doc/failures/bias-start-refire.rst). A hold device keeps the start-up released while the mirror runs, the release comes later, and the bias amplifier's pair is halved so that the feedback-node pole sits further above the loop crossing.
+     - Rows ``bias_pm`` and ``bias_start`` at every corner, and all sixteen crossings in doc/crossings.rst.
+   * - The in-band noise is 293 uV rms at typ, ten times the plan, led by flicker noise of the DAC's 20u/1u reference devices (175 and 171 uV) and the bias pass device (74 uV). A loop with these levels gives 62.1 dB at slow, with no margin to the SNDR row.
+     - high
+     - Budgets of 40 uV on the additive route and 150 uV static-equivalent on the reference route. The noise bench splits its total by route from ngspice's per-device shares. The fix is not installed yet (doc/failures/dac-flicker-noise.rst).
+     - The project's rows ``noise_additive`` and ``noise_reference`` at every corner (pending with their figures), and the model's ``sndr`` row (pending).
+   * - dac_en at cycle 22 released the DAC's reference, cascode bias and start-up 40 ns before the integrators were released, while vbn alone carries about 2.6 pF charged by a 10 uA replica.
+     - high
+     - The DAC's reference, cascode bias, replica and tail run from bias_en. dac_en drives only the steering, whose drivers hold both switches on until it rises, and the ELD DAC. A weaker release device in the DAC's start-up keeps it from letting go at the zero-current level of vbn at ff and 125 C (doc/failures/dac-start-release.rst).
+     - The project's row ``dac_start`` (bias enable to the tail within 1 %, at most 396 ns against release at 440 ns) at every corner and crossing, and ``wake`` at every corner.
+   * - The additive budget of 30 uV cannot hold the DAC's constant sources, whose thermal floor is near 12 uV beside 18 uV from the network and 25 uV from the amplifier.
+     - medium
+     - The additive budget is 40 uV.
+     - Row ``noise_additive``.
+   * - CI took 49 min, bound by about 330 core-minutes of whole-macro transients, and ngspice drops trtol to 1 whenever XSPICE devices are present.
+     - medium
+     - ``set xtrtol=7`` in the whole-macro decks, kept after comparing the wake and sine figures at typ with and without it. The core configuration runs beside the models configuration, and CI's log prints the run time.
+     - CI's wall time, recorded in the README.
+   * - The amplifier's UGF is 80.3 MHz at slow against 75 MHz before any wiring is drawn.
+     - medium
+     - At least 85 MHz at slow on the schematic before drawing. Not done yet.
+     - Row ``amp_ugf`` and the core configuration's ``core_ugf`` (pending).
+   * - With XSPICE devices present every whole-macro run takes its smallest time steps.
+     - low
+     - As the CI-time case above.
+     - The recorded comparison in the README.
+   * - The virtual-ground common mode dips to about -0.15 V at bias start, as the amplifier's outputs fall through C1 and C2 and Rcm restores the common mode only with (R1 || Rcm)(C1 + C2).
+     - low
+     - None required. The wake rows pass.
+     - The figure ``wake.vg_cm_release_v`` printed at release.
 
 Lesser findings were folded into the plan without a row of their own: the bias pass device is PMOS because an NMOS one does not fit at 1.08 V and -40 C, the bias amplifier's pair is long-channel PMOS in weak inversion, the comparator's input pair is chosen for a common mode near 0.5 V, R_b noise reaching the output through the mirror is counted in the noise budget, and the 0.02 FS step of a 100-bit mean is counted in the mean-error budget.

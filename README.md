@@ -21,27 +21,30 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 ## Results
 
-Figures from the schematic with estimated wire loads and the kit's junction areas. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet. The sine figure comes from `signoff sim signoff/alsbiq.toml sine --corner typ`, every other figure from `signoff run` of signoff/alsbiq.toml without its sine bench, both on the netlists of this commit. CI runs the whole configuration on every landing.
+Figures from the schematic with estimated wire loads and the kit's junction areas. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet. Every figure comes from one `signoff run signoff/alsbiq.toml` on the netlists of the commit that added the bias and DAC start-up repairs, run outside CI on 7 cores in 31 min. CI runs the whole configuration on every landing. The crossings of the ranges are in doc/crossings.rst.
 
 | figure | limit | value | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 65.9 dB | typ | schematic | sine |
+| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 62.9 dB | typ | schematic | sine |
 | amplifier unity-gain frequency, loaded | at least 75 MHz | 80.3 (slow) to 125.0 (cold) MHz | all four | schematic | amp_ac |
 | amplifier loop phase margin | at least 45 deg | 61.5 (cold) to 88.5 deg | all four | schematic | amp_stb |
 | common-mode loop phase margin | at least 45 deg | 80.8 (cold) to 115.6 deg | all four | schematic | cmfb_stb |
-| bias loop phase margin | at least 45 deg | 47.4 (cold) to 62.8 deg | all four | schematic | bias_stb |
-| bias start-up to 1 % | at most 300 ns | 208.6 to 299.2 (slow) ns | all four | schematic | bias_start |
+| bias loop phase margin | at least 45 deg | 60.9 (cold) to 70.7 deg | all four | schematic | bias_stb |
+| bias start-up to 1 % | at most 300 ns | 208.7 to 291.1 (slow) ns | all four | schematic | bias_start |
+| DAC tail start-up to 1 % from bias enable | at most 396 ns | 212.6 to 401.8 (slow) ns, not met | all four | schematic | dac_start |
 | clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.01 (fast) to 1.91 (cold) ns | all four | schematic | loop_delay |
-| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.19 to 0.43 ps | all four | schematic | loop_delay |
+| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.18 to 0.54 ps | all four | schematic | loop_delay |
 | power-down release to valid | at most 1 us | 0.626 us | all four, vin -0.5, 0, 0.5 FS | schematic | wake |
-| 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (slow) FS | all four, vin -0.5, 0, 0.5 FS | schematic | wake |
+| 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (fast) FS | all four, vin -0.5, 0, 0.5 FS | schematic | wake |
 | the same under mismatch, 6 samples | at most 0.03 FS | 0 to 0.02 FS | typ, vin -0.5, 0.5 FS | schematic | wake |
 | supply power, converting | at most 3.0 mW | 1.43 mW | typ | schematic | power |
-| power-down analog supply current, clock running | at most 3 uA | 1.22 uA | fast | schematic | powerdown |
-| in-band input-referred noise (stretch) | at most 25 uV rms | 278 (fast) to 303 (cold) uV rms, not met | all four | .noise estimate | noise |
+| power-down analog supply current, clock running | at most 3 uA | 1.26 uA | fast | schematic | powerdown |
+| in-band noise, additive route | at most 40 uV rms | 74.8 (fast) to 80.5 (slow) uV rms, not met | all four | .noise estimate | noise |
+| in-band noise, reference route, static-equivalent | at most 150 uV rms | 274 (fast) to 295 (slow) uV rms, not met | all four | .noise estimate | noise |
+| in-band input-referred noise (stretch) | at most 25 uV rms | 284 (fast) to 306 (slow) uV rms, not met | all four | .noise estimate | noise |
 | SNDR, -6 dBFS, worst corner | at least 62 dB | not built | | model | |
 
-The peak differential swing of the amplifier in the sine run is 0.336 V. The noise figure is an estimate from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis. It counts the DAC tail's noise as fully differential, which overstates it for a -6 dBFS tone, and it is dominated by flicker noise of the DAC's mirrors (doc/failures/dac-flicker-noise.rst). Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The sine figure fell from 65.65 dB on the first landing's netlists (same deck, same settings) to 62.9 dB here. The cause has not been traced yet. The DAC now runs from bias enable with its steering held until loop start, and the bias generator's start-up and amplifier changed. The bias start-up row has 3 % margin at slow, and the DAC start-up row misses its 10 % margin by 6 ns while the tail still settles 38 ns before release. The noise figures are estimates from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis, and they are split by route from ngspice's per-device shares (benches/measure.py). They are led by flicker noise of the DAC's mirrors (doc/failures/dac-flicker-noise.rst). Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ![Spectrum of the bitstream](doc/spectrum.png)
 
@@ -70,12 +73,12 @@ pd and a low rst_n clear every flip-flop of the sequencer at once, with or witho
 | step | rising clock edges after pd falls | outputs |
 | --- | --- | --- |
 | power-down | | bias_en 0, int_rst 1, clk_en 0, dac_en 0, valid 0 |
-| bias start | 2 | bias_en 1 |
-| loop start | 22 | clk_en 1, dac_en 1 |
+| bias start | 2 | bias_en 1, which also starts the DAC's reference, cascode bias and tail |
+| loop start | 22 | clk_en 1, dac_en 1, which hands the DAC's steering to the decision and enables the ELD DAC |
 | release | 24 | int_rst 0 |
 | valid | 32 | valid 1 |
 
-The reset shorts op to on and xp to xn, so the stored difference goes to zero while both common modes stay where they run. Rcm from each virtual ground to avss holds the virtual grounds near 0.35 V from the moment the input is driven.
+The reset shorts op to on and xp to xn, so the stored difference goes to zero while both common modes stay where they run. Until dac_en rises the DAC's steering drivers hold both switches on, so its tail runs and settles during the bias start step and splits evenly between the shorted virtual grounds. Rcm from each virtual ground to avss holds the virtual grounds near 0.35 V from the moment the input is driven.
 
 ## Running
 
@@ -86,7 +89,7 @@ python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges that the locked corners leave out (results in doc/crossings.rst).
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml, the configuration of the amplifier, its common-mode feedback and the network, which are to be drawn. Until they are, its row is held on the schematic only and stays pending.
 
 ## Repository
 
@@ -101,4 +104,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-The whole-macro decks run about 270 transistors with the sequencer in co-simulation. The wake deck (145 clock cycles) took 118 s at typ on one core while other simulations shared the machine, about 0.8 s a clock cycle. The sine bench has a 60-minute limit.
+The whole-macro decks run about 270 transistors with the sequencer in co-simulation. ngspice drops trtol to 1 whenever XSPICE devices are present, so the whole-macro decks set `xtrtol=7` before the transient. At typ, side by side on two cores, the wake runs at -0.5 and +0.5 FS gave the same figures with and without it (valid at 0.626 us, mean error 0, common mode at release 0.3942 V) and took 2.3 against 3.4 min each (`signoff sim signoff/alsbiq.toml wake --corner typ --at vin=0.5,-0.5`, netlists of the first landing). The sine run at typ with it gave 65.65 dB and a peak swing of 0.322 V in 24.5 min, against 65.94 dB and 0.336 V without it in the first landing's CI. The two bitstreams differ bit by bit, and the 0.3 dB lies within the spread of a 2048-point SNDR estimate.
+
+A wake run costs about 0.95 s a clock cycle against the sine's 0.70 s, because the start-up of every bias node forces short time steps. The 4 s a cycle seen in the first landing's CI came from running its 24 wake and mismatch runs at once on 8 cores. The sine bench has a 60-minute limit.
