@@ -20,22 +20,9 @@ rsteer steer_s steer 1k
 
 .control
 set num_threads=1
+set wr_singlescale
 tran 0.1n 1.1u 0 0.5n
-let start = 100.05e-9
 let current = i(vload_dac)
-let points = length(time)
-let final = current[points - 1]
-let band = 0.01*abs(final)
-let index = points - 1
-while index > 0
-  if abs(current[index] - final) > band
-    break
-  end
-  let index = index - 1
-end
-if index > 0 & abs(final) > 5e-6
-  let settle = (time[index + 1] - start)*1e9
-  echo "settle_ns = $&settle"
-end
+wrdata bias_start.txt current
 .endc
 .end

@@ -20,26 +20,10 @@ rsteer steer_s steer 1k
 
 .control
 set num_threads=1
+set wr_singlescale
 tran 0.1n 1.1u 0 0.5n
-let start = 100.05e-9
-
 * the sources are equal, so the difference of the pin currents is the tail
 let current = i(vload_xn) - i(vload_xp)
-let points = length(time)
-let final = current[points - 1]
-let band = 0.01*abs(final)
-let index = points - 1
-while index > 0
-  if abs(current[index] - final) > band
-    break
-  end
-  let index = index - 1
-end
-if index > 0 & abs(final) > 30e-6
-  let settle = (time[index + 1] - start)*1e9
-  let tail = final*1e6
-  echo "settle_ns = $&settle"
-  echo "tail_ua = $&tail"
-end
+wrdata dac_start.txt current
 .endc
 .end

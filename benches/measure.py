@@ -90,6 +90,19 @@ def first_rise(time, voltage, threshold, after=0.0):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
+def settle_time(time, value, start, band=0.01, least=0.0):
+    """Time from start until value stays within a share of its final value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    final = value[-1]
+    if abs(final) <= least:
+        raise MeasureError("the final value is not above its least magnitude")
+    outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
+    if outside.size == 0 or outside[-1] == 0:
+        raise MeasureError("the waveform never leaves the band of its final value")
+    return float(time[outside[-1] + 1] - start)
+
+
 def shortest_pulse(time, voltage, threshold):
     """Narrowest high pulse, between rising and falling threshold crossings."""
     high = voltage > threshold

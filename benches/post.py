@@ -70,6 +70,14 @@ def sine(arguments):
     print(f"swing_peak_v = {float(abs(swing[settled]).max()):.4f}")
 
 
+def settle(arguments):
+    # columns: time, current
+    time, current = measure.read_columns(run_folder_file(arguments.file), 2).T
+    print(f"settle_ns = {measure.settle_time(time, current, arguments.start, least=arguments.least) * 1e9:.3f}")
+    if arguments.print_final:
+        print(f"{arguments.print_final} = {current[-1] * 1e6:.4f}")
+
+
 def noise(arguments):
     values = measure.read_noise_contributions(run_folder_file(arguments.file))
     routes = measure.noise_routes(values)
@@ -103,6 +111,13 @@ def main(argv=None):
     command.add_argument("--band", type=float, default=500e3)
     command.add_argument("--vdd", type=float)
     command.set_defaults(run=sine)
+
+    command = commands.add_parser("settle", help="start-up time of a current to 1 % of its final value")
+    command.add_argument("file")
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--least", type=float, required=True)
+    command.add_argument("--print-final", help="also print the final value in micro units under this name")
+    command.set_defaults(run=settle)
 
     command = commands.add_parser("noise", help="in-band noise of each route from the device shares")
     command.add_argument("file")

@@ -148,3 +148,31 @@ def test_first_rise_and_shortest_pulse():
     assert measure.shortest_pulse(time, reversed_order, 0.5) == pytest.approx(2e-9, abs=4e-11)
     with pytest.raises(measure.MeasureError):
         measure.first_rise(time, voltage, 2.0)
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    tau = 50e-9
+    current = 10e-6 * (1 - np.exp(-time / tau))
+    current[-1] = 10e-6
+    # within 1 % after tau ln 100, within 2 % after tau ln 50
+    assert measure.settle_time(time, current, 0.0) == pytest.approx(tau * np.log(100), abs=0.2e-9)
+    assert measure.settle_time(time, current, 0.0, band=0.02) == pytest.approx(tau * np.log(50), abs=0.2e-9)
+    assert measure.settle_time(time, current, 100e-9) == pytest.approx(tau * np.log(100) - 100e-9, abs=0.2e-9)
+    assert measure.settle_time(time, -current, 0.0) == pytest.approx(tau * np.log(100), abs=0.2e-9)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = np.full_like(time, 10e-6)
+    current[:100] = 0.0
+    current[500] = 10.2e-6
+    assert measure.settle_time(time, current, 0.0) == pytest.approx(501e-9)
+
+
+def test_settle_time_fails_without_a_start_or_a_current():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError, match="never leaves"):
+        measure.settle_time(time, np.full_like(time, 10e-6), 0.0)
+    with pytest.raises(measure.MeasureError, match="least"):
+        measure.settle_time(time, np.linspace(0, 1e-6, time.size), 0.0, least=5e-6)

@@ -103,3 +103,25 @@ def test_sine_reads_the_bitstream_at_falling_edges(tmp_path, monkeypatch, capsys
     assert values["sndr_db"] == pytest.approx(measure.sndr(bits, 50e6, 500e3, 4 * 50e6 / cycles), abs=0.01)
     assert values["swing_peak_v"] == pytest.approx(0.3, abs=0.005)
 
+
+
+def test_settle_command_prints_the_time_and_final(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 1.1e-6, 0.5e-9)
+    current = np.where(time < 300e-9, 0.0, 60e-6)
+    write(tmp_path / "start.txt", np.column_stack([time, current]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle", "start.txt", "--start", "100e-9", "--least", "30e-6",
+                      "--print-final", "tail_ua"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_ns"] == pytest.approx(200.0, abs=0.6)
+    assert values["tail_ua"] == pytest.approx(60.0)
+
+
+def test_settle_command_fails_on_missing_garbled_and_small(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle", "absent.txt", "--start", "0", "--least", "0"]) == 1
+    (tmp_path / "garbled.txt").write_text("0 1e-6\n1e-9 x\n")
+    assert post.main(["settle", "garbled.txt", "--start", "0", "--least", "0"]) == 1
+    time = np.arange(0, 1e-6, 1e-9)
+    write(tmp_path / "small.txt", np.column_stack([time, np.where(time < 0.5e-6, 0.0, 4e-6)]))
+    assert post.main(["settle", "small.txt", "--start", "0", "--least", "5e-6"]) == 1
