@@ -50,7 +50,7 @@ The sine figure fell from 65.65 dB on the first landing's netlists (same deck, s
 
 ![Wake-up](doc/wake.png)
 
-The two plots are made by `make plots` (doc/plots.py) from the sine run at typ and the wake run at typ and +0.5 FS named above.
+The two plots are made by `make plots` (doc/plots.py) from a sine run at typ and a wake run at typ and +0.5 FS. The committed pair comes from the first landing's netlists (65.94 dB) and has not been made again on these.
 
 ## Ports
 
