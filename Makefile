@@ -5,9 +5,17 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl sequencer-sim sim pytest signoff test plots crossings mismatch clean
+.PHONY: all rtl layout sequencer-sim sim pytest signoff test plots crossings mismatch clean
 
-all: rtl
+all: rtl layout
+
+# the drawn core (amp, cmfb, sabnet) from the kit's PCells
+LAYOUT_GDS := build/gds/amp.gds build/gds/cmfb.gds build/gds/sabnet.gds
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
 
 # compiled sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -24,13 +32,13 @@ sequencer-sim: build/rtl/sequencer_tb.vvp
 	vvp -n $<
 
 # one bench at one corner, while designing
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -44,7 +52,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.._1[03][28]_.*\)"/\1/p' benches/cross
 CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise
 JOBS ?= 8
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
@@ -52,7 +60,7 @@ crossings: rtl
 	  --out build/crossings/wake 2>&1 | tee build/crossings/wake.txt
 
 # thirty fixed-seed mismatch samples of the wake-up at typ, outside CI
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p build/mismatch
 	signoff sim signoff/alsbiq.toml wake --corner typ --at vin=-0.5,0.5 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt

@@ -42,7 +42,4 @@ xms0b sw0 en avss avss sg13_lv_nmos w=10u l=0.13u ng=2 ; matches xms0a, two in s
 xms3a src3 en sw3 avss sg13_lv_nmos w=2u l=0.13u ; short and narrow, carries only the 10 ua string current
 xms3b sw3 en avss avss sg13_lv_nmos w=2u l=0.13u ; matches xms3a, two in series cut the fast-corner leak
 
-* estimated wiring
-cwsense sense avss 5f
-cwcmc cmc avss 10f
 .ends cmfb

@@ -36,9 +36,4 @@ xmsoy op rstb on avdd sg13_lv_pmos w=80u l=0.13u ng=20 ; twice xmsox to make up 
 xmsxx xp rst xn avss sg13_lv_nmos w=8u l=0.13u ng=2 ; a fifth of xmsox, the x nodes see no amplifier drive
 xmsxy xp rstb xn avdd sg13_lv_pmos w=16u l=0.13u ng=4 ; twice xmsxx to make up for the weaker pmos
 
-* estimated wiring
-cwop op avss 10f
-cwon on avss 10f
-cwxp xp avss 5f
-cwxn xn avss 5f
 .ends sabnet
