@@ -38,11 +38,20 @@ sim: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each into its own log, printed in turn with its run times
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	  $(PYTHON) benches/runtimes.py build/signoff/$$name || status=1; \
 	done; exit $$status
 
 test: sequencer-sim pytest signoff
