@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl layout sequencer-sim sim pytest signoff test plots crossings mismatch clean
+.PHONY: all rtl layout extract sequencer-sim sim pytest signoff test plots crossings mismatch clean
 
 all: rtl layout
 
@@ -31,15 +31,27 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv rtl/sequencer_tb.sv
 sequencer-sim: build/rtl/sequencer_tb.vvp
 	vvp -n $<
 
+# Magic's extraction of the drawn cells with each transistor's fingers merged, which the models
+# configuration simulates (signoff checks that it matches the schematic and keeps the capacitance)
+EXTRACTED := build/extracted/merged/amp.spice build/extracted/merged/cmfb.spice build/extracted/merged/sabnet.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT_GDS) cells/amp.spice cells/cmfb.spice cells/sabnet.spice benches/merge_fingers.py
+	mkdir -p build/extracted/merged
+	signoff extract signoff/core.toml amp cmfb sabnet
+	for cell in amp cmfb sabnet; do \
+	  $(PYTHON) benches/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
 # one bench at one corner, while designing
-sim: rtl layout
+sim: rtl layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration at once, each into its own log, printed in turn with its run times
-signoff: rtl layout
+signoff: rtl layout extract
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -61,7 +73,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.._1[03][28]_.*\)"/\1/p' benches/cross
 CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise
 JOBS ?= 8
 
-crossings: rtl layout
+crossings: rtl layout extract
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
@@ -69,14 +81,16 @@ crossings: rtl layout
 	  --out build/crossings/wake 2>&1 | tee build/crossings/wake.txt
 
 # thirty fixed-seed mismatch samples of the wake-up at typ, outside CI
-mismatch: rtl layout
+mismatch: rtl layout extract
 	mkdir -p build/mismatch
 	signoff sim signoff/alsbiq.toml wake --corner typ --at vin=-0.5,0.5 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/wake/spec/values.csv wake_mean_mismatch
 
 # datasheet curves from the sine and wake runs at typ
-plots:
+plots: layout
 	$(PYTHON) doc/plots.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_plot.py -rd gds=build/gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build

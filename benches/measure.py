@@ -156,6 +156,11 @@ NOISE_ROUTES = [
     ("additive", "xsabnet.*"),
     ("additive", "xamp.*"),
     ("additive", "xcmfb.*"),
+    # an extraction ties each net that only capacitors reach to ground by 1e15 ohm, an element of
+    # the drawn cell itself, whose noise is negligible but must still fall in a route
+    ("additive", "xsabnet"),
+    ("additive", "xamp"),
+    ("additive", "xcmfb"),
     ("additive", "xeld.*"),
     ("additive", "xcomparator.*"),
     ("additive", "rin[pn]"),

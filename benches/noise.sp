@@ -25,7 +25,9 @@ cref vref 0 1p
 * a slow servo trims the differential input so the outputs stay balanced, and its 1 f filter
 * opens it at every frequency of the analysis
 vicm vcm 0 {vicm}
-esrv srv 0 op on 100
+* with a gain of 100 the operating point failed at cold on the drawn amplifier (nan in gmin and
+* source stepping); 10 and 1000 both converge and give the same noise to 0.01 uV
+esrv srv 0 op on 1000
 rsrv srv srvf 1g
 csrv srvf 0 1
 vdiff vdp vcm dc 0.3 ac 1

@@ -38,8 +38,8 @@ xmcasp op vcas casp avss sg13_lv_nmos w=170u l=0.3u ng=34 ; the nmos alone gives
 xmcasn on vcas casn avss sg13_lv_nmos w=170u l=0.3u ng=34 ; matches xmcasp
 xmsrcp op gfp avdd avdd sg13_lv_pmos w=360u l=0.5u ng=144 ; 8.5 times the replica diode
 xmsrcn on gfn avdd avdd sg13_lv_pmos w=360u l=0.5u ng=144 ; matches xmsrcp
-xmcmp op cmc avdd avdd sg13_lv_pmos w=15u l=0.5u ng=6 ; common-mode trim, 1.5 times the cmfb load, small enough to keep the loop's phase margin at cold
-xmcmn on cmc avdd avdd sg13_lv_pmos w=15u l=0.5u ng=6 ; matches xmcmp
+xmcmp op cmc avdd avdd sg13_lv_pmos w=30u l=0.5u ng=12 ; common-mode trim, three times the cmfb load, 15 % of the output current as before the output stage grew
+xmcmn on cmc avdd avdd sg13_lv_pmos w=30u l=0.5u ng=12 ; matches xmcmp
 
 * miller compensation
 xccp d1 op cap_cmim w=6u l=6u ; 0.06 pf with the drawn wiring beside it, the feed-forward carries the rest of the compensation

@@ -77,12 +77,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Row ``noise_additive``.
    * - CI took 49 min, bound by about 330 core-minutes of whole-macro transients, and ngspice drops trtol to 1 whenever XSPICE devices are present.
      - medium
-     - ``set xtrtol=7`` in the whole-macro decks, kept after comparing the wake and sine figures at typ with and without it. The core configuration runs beside the models configuration, and CI's log prints the run time.
+     - ``set xtrtol=7`` in the whole-macro decks, kept after comparing the wake and sine figures at typ with and without it. `make signoff` runs both configurations at once and prints each simulation's run time after each (benches/runtimes.py).
      - CI's wall time, recorded in the README.
    * - The amplifier's UGF is 80.3 MHz at slow against 75 MHz before any wiring is drawn.
      - medium
-     - At least 85 MHz at slow on the schematic before drawing. Not done yet.
-     - Row ``amp_ugf`` and the core configuration's ``core_ugf`` (pending).
+     - The tail and loads 1.25 times and the output stage 1.2 times larger (87.4 MHz at slow on the schematic, `signoff sim signoff/alsbiq.toml amp_ac --corner slow`), the common-mode trim devices smaller and the Miller capacitors 0.06 pF so that the loops keep their margins. After drawing, 50 fF across each first-stage resistor damps the first stage's common-mode loop (doc/failures/amp-first-stage-cm-ringing.rst). With the extracted core amp_ugf is 82.7 MHz at slow, the least of the sixteen crossings (`make crossings`).
+     - Row ``amp_ugf`` on the extracted core at every corner and crossing, and the core configuration's ``core_ugf`` on the drawn cells alone.
    * - With XSPICE devices present every whole-macro run takes its smallest time steps.
      - low
      - As the CI-time case above.

@@ -37,7 +37,7 @@ def spectrum(folder, output):
     axes.axvline(500e3, color="grey", linestyle="--", linewidth=0.7)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB, tone at 0)")
-    axes.set_title(f"-6 dBFS tone, 2048 cycles, typ, schematic: SNDR {value:.1f} dB in 500 kHz",
+    axes.set_title(f"-6 dBFS tone, 2048 cycles, typ, core extracted: SNDR {value:.1f} dB in 500 kHz",
                    fontsize=9)
     axes.set_ylim(-120, 5)
     axes.grid(True, which="both", linewidth=0.3)
@@ -57,7 +57,7 @@ def wake(folder, output):
     axes[2].plot(time * 1e6, common_mode, linewidth=0.8)
     axes[2].set_ylabel("virtual ground\ncommon mode (V)", fontsize=8)
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("wake-up at typ, vin = 0.5 FS, schematic", fontsize=9)
+    axes[0].set_title("wake-up at typ, vin = 0.5 FS, core extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -67,3 +67,11 @@ def test_missing_file_and_total_fail(tmp_path, monkeypatch):
     path.write_text("inoise_total_rinp = 1e-5\n")
     with pytest.raises(measure.MeasureError, match="no inoise_total"):
         measure.read_noise_contributions(path)
+
+
+def test_an_extraction_resistor_falls_in_its_cell_route():
+    # an extracted cell holds its own 1e15 ohm resistors on nets that only capacitors reach
+    values = {"inoise_total": 1e-6, "inoise_total_r.xamp.rfloat0": 1e-6,
+              "inoise_total_r.xamp.rfloat0_thermal": 1e-6}
+    assert measure.device_totals(values) == {"xamp": 1e-6}
+    assert measure.noise_routes(values) == {"additive": pytest.approx(1e-6)}

@@ -82,14 +82,14 @@ The reset shorts op to on and xp to xn, so the stored difference goes to zero wh
 
 ## Running
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog, KLayout with the kit's PCell library, Magic and netgen (which signoff runs for LVS and extraction), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml, the configuration of the amplifier, its common-mode feedback and the network, which are to be drawn. Until they are, its row is held on the schematic only and stays pending.
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py).
 
 ## Repository
 
@@ -98,9 +98,10 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 | cells | one leaf block a file, and the top level alsbiq |
 | benches | one ngspice deck a row, the measurement code and its post-processing |
 | rtl | the sequencer, its d_cosim wrapper and its Icarus bench |
+| layout | the script that draws the amplifier, its common-mode feedback and the network from the kit's PCells |
 | signoff | the configuration, the copy of the locked limits, the pending list |
-| tests | pytest tests of the measurement code |
-| doc | design review, loop coefficients, crossings of the ranges, design failure notes, the datasheet plots and their generator |
+| tests | pytest tests of the measurement code; tests/cases holds their inputs and the planted layout fault |
+| doc | design review, loop coefficients, the drawn core, crossings of the ranges, mismatch, design failure notes, the datasheet plots and their generators |
 
 ## Simulation time
 
