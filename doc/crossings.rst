@@ -1,6 +1,182 @@
 Crossings of the ranges
 =======================
 
+Drawn core
+----------
+
+Each block's shortest bench except loop_delay was run again at all sixteen combinations of ss and ff transistors, 1.08 and 1.32 V, -40 and 125 C, and worst-case (wcs) and best-case (bcs) passives, on the netlists of the commit that simulates the drawn amplifier, common-mode feedback and network through their merged extraction (doc/layout.rst), outside CI: `signoff sim benches/crossings.toml amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start noise --corner (the sixteen) -j 2`. The bias generator, its amplifier and the DAC are still schematics. loop_delay does not hold the drawn cells and was not run again; the wake-up was not run again on these netlists (listed in signoff/pending as crossings-wake-final), so its figures below the second heading are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - amp_ac.ugf_mhz
+     - amp_stb.pm_deg
+     - cmfb_stb.pm_deg
+     - bias_stb.pm_deg
+     - bias_start.settle_ns
+     - dac_start.settle_ns
+     - noise.additive_uvrms
+     - noise.reference_uvrms
+   * - Limit
+     - at least 75
+     - at least 45
+     - at least 45
+     - at least 45
+     - at most 300
+     - at most 396
+     - at most 40
+     - at most 150
+   * - ff, 1.08 V, 125 C, bcs
+     - 109.5
+     - 80.21
+     - 105
+     - 70.48
+     - 266.9
+     - 352.5
+     - 73.62, missed
+     - 269.7, missed
+   * - ff, 1.08 V, 125 C, wcs
+     - 90.26
+     - 78.13
+     - 111.5
+     - 69.05
+     - 257.4
+     - 349
+     - 79.69, missed
+     - 298.7, missed
+   * - ff, 1.08 V, -40 C, bcs
+     - 169.4
+     - 54.46
+     - 67.95
+     - 61.33
+     - 192.1
+     - 273.6
+     - 71.83, missed
+     - 266.4, missed
+   * - ff, 1.08 V, -40 C, wcs
+     - 136.8
+     - 55.18
+     - 77.84
+     - 59.15
+     - 201.3
+     - 319.9
+     - 77.8, missed
+     - 292.8, missed
+   * - ff, 1.32 V, 125 C, bcs
+     - 113.3
+     - 80.5
+     - 103
+     - 69.89
+     - 208.6
+     - 224.1
+     - 74.71, missed
+     - 274.3, missed
+   * - ff, 1.32 V, 125 C, wcs
+     - 93.18
+     - 78.57
+     - 109.1
+     - 68.5
+     - 303.6, missed
+     - 365.8
+     - 80.61, missed
+     - 302.7, missed
+   * - ff, 1.32 V, -40 C, bcs
+     - 177.7
+     - 55.53
+     - 76.84
+     - 60.32
+     - 188.7
+     - 236.9
+     - 72.99, missed
+     - 271.2, missed
+   * - ff, 1.32 V, -40 C, wcs
+     - 143.5
+     - 56.47
+     - 86.19
+     - 58.08
+     - 194.7
+     - 192
+     - 78.93, missed
+     - 297.5, missed
+   * - ss, 1.08 V, 125 C, bcs
+     - 104.2
+     - 75.24
+     - 101.7
+     - 73.58
+     - 310, missed
+     - 393.5
+     - 73.95, missed
+     - 267.9, missed
+   * - ss, 1.08 V, 125 C, wcs
+     - 85.73
+     - 73.13
+     - 109.3
+     - 70.7
+     - 291.2
+     - 390.2
+     - 80.33, missed
+     - 295.5, missed
+   * - ss, 1.08 V, -40 C, bcs
+     - 157.2
+     - 53.16
+     - 59.9
+     - 63.33
+     - 229.9
+     - 304
+     - 73.83, missed
+     - 268.9, missed
+   * - ss, 1.08 V, -40 C, wcs
+     - 126.7
+     - 53.52
+     - 70.62
+     - 60.85
+     - 222.6
+     - 351.3
+     - 79.83, missed
+     - 294.9, missed
+   * - ss, 1.32 V, 125 C, bcs
+     - 108
+     - 75.87
+     - 101.9
+     - 70.96
+     - 225.6
+     - 257.2
+     - 75.76, missed
+     - 274.4, missed
+   * - ss, 1.32 V, 125 C, wcs
+     - 88.79
+     - 73.87
+     - 108.5
+     - 69.76
+     - 295.7
+     - 295.7
+     - 81.97, missed
+     - 301.5, missed
+   * - ss, 1.32 V, -40 C, bcs
+     - 168.1
+     - 54.41
+     - 72.69
+     - 61.35
+     - 196.8
+     - 251
+     - 76.07, missed
+     - 278.2, missed
+   * - ss, 1.32 V, -40 C, wcs
+     - 135.4
+     - 55.04
+     - 81.35
+     - 59.21
+     - 203
+     - 305.8
+     - 82.27, missed
+     - 304.9, missed
+
+The misses are bias_start at ss, 1.08 V, 125 C, bcs (310.0 ns) and ff, 1.32 V, 125 C, wcs (303.6 ns), and the two noise rows everywhere, all listed in signoff/pending. dac_start holds at every crossing, at most 393.5 ns.
+
+Schematic
+---------
+
 Each block's shortest bench and the wake-up at -0.5 and +0.5 FS were run once outside CI at all sixteen combinations of ss and ff transistors, 1.08 and 1.32 V, -40 and 125 C, and worst-case (wcs) and best-case (bcs) passives. The run is ``make crossings`` (benches/crossings.toml, which adds these corners to signoff/alsbiq.toml), on the schematic netlists of the commit that added this page, with one ``signoff sim`` for the blocks and one for the wake-up. The amplifier, its common-mode feedback and the network are not drawn yet, so no figure here comes from an extraction. Where the wake-up was run at two inputs, the worse of the two is given.
 
 .. list-table::

@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI's wall time, recorded in the README.
    * - The amplifier's UGF is 80.3 MHz at slow against 75 MHz before any wiring is drawn.
      - medium
-     - The tail and loads 1.25 times and the output stage 1.2 times larger (87.4 MHz at slow on the schematic, `signoff sim signoff/alsbiq.toml amp_ac --corner slow`), the common-mode trim devices smaller and the Miller capacitors 0.06 pF so that the loops keep their margins. After drawing, 50 fF across each first-stage resistor damps the first stage's common-mode loop (doc/failures/amp-first-stage-cm-ringing.rst). With the extracted core amp_ugf is 82.7 MHz at slow, the least of the sixteen crossings (`make crossings`).
+     - The tail and loads 1.25 times and the output stage 1.2 times larger (87.4 MHz at slow on the schematic, `signoff sim signoff/alsbiq.toml amp_ac --corner slow`), the Miller capacitors 0.06 pF and the common-mode trims 30 um so that both loops keep their margins and the trims their 15 % range. After drawing, 50 fF across each first-stage resistor damps the first stage's common-mode loop (doc/failures/amp-first-stage-cm-ringing.rst). With the extracted core amp_ugf is 82.7 MHz at slow, the least of the sixteen crossings (`make crossings`).
      - Row ``amp_ugf`` on the extracted core at every corner and crossing, and the core configuration's ``core_ugf`` on the drawn cells alone.
    * - With XSPICE devices present every whole-macro run takes its smallest time steps.
      - low
