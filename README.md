@@ -21,11 +21,11 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 ## Results
 
-The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png) and every figure below that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged); the bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The loop model is not built yet. The figures come from one `signoff run signoff/alsbiq.toml -j 8` outside CI on the netlists of the commit that merged the extraction's fingers and widened the common-mode trim, and the core's from `signoff run signoff/core.toml` on the same commit. CI runs both configurations on every landing. The crossings of the ranges are in doc/crossings.rst.
+The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png) and every figure below that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged); the bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The loop model is not built yet. The figures come from one `signoff run signoff/alsbiq.toml -j 8` outside CI on the netlists of the commit that merged the extraction's fingers and widened the common-mode trim (56 min, of which the sine run took 46.5 min), and the core's from `signoff run signoff/core.toml` on the same commit. CI runs both configurations on every landing. The crossings of the ranges are in doc/crossings.rst.
 
 | figure | limit | value | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | SINE_DB dB | typ | core extracted | sine |
+| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 62.6 dB | typ | core extracted | sine |
 | amplifier unity-gain frequency, loaded | at least 75 MHz | 85.7 (slow) to 129.5 MHz | all four | core extracted | amp_ac |
 | the same, drawn cells alone with kit devices | at least 75 MHz | 86.1 (slow) to 131.3 MHz | all four | core extracted, Magic's own netlist | core_ac (signoff/core.toml) |
 | amplifier loop phase margin | at least 45 deg | 53.5 (cold) to 80.5 deg | all four | core extracted | amp_stb |
@@ -54,7 +54,7 @@ The amplifier grew for bandwidth before it was drawn (tail and loads 1.25 times,
 
 ![Drawn core: amp (top), cmfb, sabnet](doc/layout.png)
 
-The plots are made by `make plots` (doc/plots.py and doc/layout_plot.py) from the sine run at typ and the wake run at typ and +0.5 FS of the run named above, and from build/gds.
+The plots are made by `make plots` (doc/plots.py and doc/layout_plot.py) from the sine run at typ and the wake run at typ and +0.5 FS of the run named above, and from build/gds. The sine figure was 62.9 dB on the schematic before the amplifier grew and was drawn.
 
 ## Ports
 
