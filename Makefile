@@ -51,15 +51,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration at once, each into its own log, printed in turn with its run times
+RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 signoff: rtl layout extract
 	@mkdir -p build/logs; \
-	for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
 	done; wait; status=0; \
-	for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; cat build/logs/$$name.log; \
 	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
