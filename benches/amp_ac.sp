@@ -22,7 +22,7 @@ rref vref_s vref 1k
 cref vref 0 1p
 xbias vref en ibamp ibcm ibdac ibeld bias_gate bias_feedback bias_reference bias_tail avdd avss bias
 xbiasamp bias_feedback bias_reference bias_gate bias_tail en avdd avss biasamp
-xdacload ibdac ibdac avdd avdd sg13_lv_pmos w=20u l=1u ng=2 ; stands in for the dac's reference diode
+xdacload ibdac ibdac avss avss sg13_lv_nmos w=16u l=8u ng=2 ; stands in for the dac's two tail diode units
 
 * input at the common mode through the source impedance
 * a slow servo on the differential input balances the outputs at dc against the fixed dac and eld

@@ -37,11 +37,16 @@ von onsrc 0 pwl
 rop opsrc op 300
 ron onsrc on 300
 
-* bias sinks, a kit nmos mirror fed from a resistor
-xrb vddd bref 0 rppd w=0.5u l=140u
+* bias currents: the eld's 10 ua sink from a kit nmos mirror fed from a resistor, the dac's 20 ua
+* source from a kit pmos mirror fed the same way, both on their own supply so that the dac's
+* supply current is its own
+vbs vbsup 0 {vdd}
+xrb vbsup bref 0 rppd w=0.5u l=140u
 xnb bref bref 0 0 sg13_lv_nmos w=2u l=2u
-xnd ibd bref 0 0 sg13_lv_nmos w=2u l=2u
 xne ibe bref 0 0 sg13_lv_nmos w=2u l=2u
+xrbp pref 0 0 rppd w=0.5u l=140u
+xpb pref pref vbsup vbsup sg13_lv_pmos w=2u l=2u
+xpd ibd pref vbsup vbsup sg13_lv_pmos w=4u l=2u
 
 * devices under test
 xeld op on sp sn d db ibe en vdde 0 eld

@@ -45,16 +45,11 @@ xmnd1c ib_eld replica cd1 avss sg13_lv_nmos w=16u l=1u ng=8 ; twin of xmna1c
 xmne1 tail gaten ns avss sg13_lv_nmos w=3u l=4u ; 3.75 ua error amplifier tail, no cascode so it starts with gaten
 
 * dac chain
-* ib_dac has its own copy at twice the current and a long strong-inversion mirror.
-* this keeps its random error near 0.3 % while the diode node still settles in time.
+* ib_dac sources 20 ua straight into the dac's tail diode, so the tail current passes one pmos copy
+* and one nmos mirror; each further mirror would add its own flicker noise to the feedback current.
 xmp4a x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4 ; equal to xmp1, two of them give the 20 ua dac copy
 xmp4b x4 gate ps avdd sg13_lv_pmos w=16u l=5u ng=4 ; twin of xmp4a
-xmp4c gated cascode x4 x4 sg13_lv_pmos w=32u l=1u ng=8 ; twice xmp1c, so xmp4 sits at the drain voltage of xmp1
-xmn5a d5 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; two units, the cascode makes the diode see the output's drain voltage
-xmn5b d5 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; twin of xmn5a
-xmn5c gated replica d5 avss sg13_lv_nmos w=32u l=1u ng=16 ; twice xmnc1c at twice the current, same density
-xmnc1 cc1 gated ns avss sg13_lv_nmos w=8u l=12u ng=2 ; one unit against xmn5a and xmn5b, halves 20 ua to 10 ua
-xmnc1c ib_dac replica cc1 avss sg13_lv_nmos w=16u l=1u ng=8 ; matches xmna1c
+xmp4c ib_dac cascode x4 x4 sg13_lv_pmos w=32u l=1u ng=8 ; twice xmp1c, so xmp4 sits at the drain voltage of xmp1
 
 * ground switches
 xmns1 ns en nsw avss sg13_lv_nmos w=8u l=0.13u ; wide, its drop comes off the output headroom
@@ -74,12 +69,10 @@ xmnk gate start kick avss sg13_lv_nmos w=1.6u l=2u ; long, limits the gate slew 
 xmnt tail start kick avss sg13_lv_nmos w=0.6u l=2u ; long like xmnk and narrower, a small start-up tail loan
 xmnk2 kick en avss avss sg13_lv_nmos w=0.3u l=0.13u ; short series switch, no kick current in power-down
 xmnf ps start replica avss sg13_lv_nmos w=1u l=0.13u ; follower, stops a threshold below start
-xmnfd ps start gated avss sg13_lv_nmos w=0.5u l=0.13u ; precharges the dac diode node
 
 * power-down
 xmpg gate en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ; small, parks the pass-device gate at avdd in power-down
 xmng gaten enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its leakage is a mirror error
-xmngd gated enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; matches xmng, its leakage is a dac mirror error
 xmns probe enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its off leakage fights the weak probe pull-up
 xmnr replica enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, little off leakage on the cascode gate node
 
@@ -88,5 +81,4 @@ cw1 gate avss 5f
 cw2 gaten avss 5f
 cw3 replica avss 5f
 cw4 feedback avss 3f
-cw5 gated avss 5f
 .ends bias

@@ -9,55 +9,57 @@ xswp1 ps1 enb avdd avdd sg13_lv_pmos w=20u l=0.13u ng=4 ; shared source node giv
 xswp2 ps enb ps1 avdd sg13_lv_pmos w=20u l=0.13u ng=4 ; twin of xswp1, two short switches in series leak little
 xswn1 ns1 en avss avss sg13_lv_nmos w=10u l=0.13u ng=2 ; half the width of xswp1, nmos mobility keeps the drop small
 xswn2 ns en ns1 avss sg13_lv_nmos w=10u l=0.13u ng=2 ; twin of xswn1, second switch of the stack
-xoffp ib en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small, only parks ib at avdd in power-down
-xoffc vbpc en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; matches xoffp, parks vbpc at avdd
-xoffn vbn enb avss avss sg13_lv_nmos w=0.3u l=0.13u ; small and short, little off leakage into vbn
+xoffn ib enb avss avss sg13_lv_nmos w=0.3u l=0.13u ; small and short, little off leakage into ib
+xoffp vbp en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small, only parks the source gate at avdd in power-down
 
-* reference at the ib pin
-xmp0 pa0 ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; wide to keep the pin above 0.5 v at 1.08 v
-xmc0 ib vbpc pa0 avdd sg13_lv_pmos w=20u l=1u ng=2 ; one cascode unit, holds pa0 at the sources' drain voltage
+* nmos reference at the ib pin
+* the bias generator sources 20 ua into two tail units, so the tail sees one pmos copy and one nmos mirror
+xrn ib nr avss rppd w=1u l=16u ; half of a 0.5 um strip at twice the current, drops the diode drain to the tail level
+xnr1 nr ib ns avss sg13_lv_nmos w=8u l=8u ; long, weak inversion keeps the slope near 2 % per 100 mv
+xnr2 nr ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xnr1
 
-* pmos cascode bias
-xmb gb gb ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; same size and current as a cascode unit
-xrb gb vbpc avss rppd w=0.5u l=39u ; 20 kohm sets 0.2 v across the pmos mains
-xnb vbpc vbn ns avss sg13_lv_nmos w=8u l=8u ; same unit as the tail, about 10 ua for the cascode bias
+* gate of the constant sources
+* its noise moves both sides alike, so only the sources' own noise reaches the input.
+* the diodes' drains sit 0.2 v above their gates, so the copies into them keep the drain voltage of the
+* tail diode at ss and 125 c, where the source gate falls to 0.2 v
+xns1 dd ib ns avss sg13_lv_nmos w=8u l=8u ; copy of a tail unit, 10 ua
+xns2 dd ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xns1
+xns3 dd ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xns1, with xnl 40 ua charge the source gates in time
+xnl vbp ib ns avss sg13_lv_nmos w=8u l=8u ; one unit through xrl, its drain may sit low
+xrl dd vbp avss rppd w=0.5u l=39u ; 20 kohm at 10 ua, the drain shift
+xmsd1 dd vbp ps avdd sg13_lv_pmos w=10u l=8u ; one source unit as a diode through xrl
+xmsd2 dd vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xmsd1
+xmsd3 dd vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xmsd1
+xmsd4 dd vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xmsd1, four units at 40 ua keep the unit density
 
-* start-up
-* vbpc high holds the cascodes off, which holds vbn and so vbpc where they are, so a zero-current state exists
-* while vbn is low the start node pulls vbpc down
-xsup start avss ps avdd sg13_lv_pmos w=0.15u l=10u ; weak, about 0.2 ua
-xsus start vbn ns avss sg13_lv_nmos w=0.5u l=2u ; weak, so it releases above the zero-current level of vbn also at ff and 125 c
-xsuk vbpc start ns avss sg13_lv_nmos w=1u l=0.13u ; short, so it does not leak once released
-
-* nmos replica
-xmp1 pa1 ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; equal to xmp0, 10 ua into the nmos replica
-xmc1 vbn vbpc pa1 avdd sg13_lv_pmos w=20u l=1u ng=2 ; matches xmc0
-xrn vbn nr avss rppd w=0.5u l=16u ; drops the replica drain to the tail level, about 0.34 v
-xnr nr vbn ns avss sg13_lv_nmos w=8u l=8u ; long, weak inversion keeps the slope near 2 % per 100 mv
+* start-up of the source gate
+* while the sources give less than 90 % of what the tail takes, the probe loses to its sink, kb rises and
+* the kick pulls the source gate down, so the tail never pulls the virtual grounds down on its own
+xkp k vbp ps avdd sg13_lv_pmos w=1u l=8u ; a tenth of a source unit, 1 ua once the sources run
+xkn k ib ns avss sg13_lv_nmos w=0.72u l=8u ; 0.9 ua, so it lets go once the sources give 90 % of their share of the tail
+xkr k enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, holds the probe low in power-down
+xkip kb k avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small inverter, the probe node is weak
+xkin kb k avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, the nmos half of the probe inverter
+xkk vbp kb ns avss sg13_lv_nmos w=2u l=0.5u ; strong enough to bring the source gates down in tens of ns
 
 * source into xp
-xpp1 cp ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; equal to xmp0, three units give i_d/2 = 30 ua
-xpp2 cp ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpp1
-xpp3 cp ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpp1
-xpc1 xp vbpc cp avdd sg13_lv_pmos w=20u l=1u ng=2 ; equal to xmc0, so cp sits at the level of pa0
-xpc2 xp vbpc cp avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpc1
-xpc3 xp vbpc cp avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpc1
+* long and without cascode: low transconductance at 10 ua, so their own flicker and thermal noise stay low
+xpp1 xp vbp ps avdd sg13_lv_pmos w=10u l=8u ; three units give i_d/2 = 30 ua
+xpp2 xp vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xpp1
+xpp3 xp vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xpp1
 
 * source into xn
-xpn1 cn ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; matches xpp1, balances the two sides
-xpn2 cn ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpn1
-xpn3 cn ib ps avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xpn1
-xcn1 xn vbpc cn avdd sg13_lv_pmos w=20u l=1u ng=2 ; matches xpc1
-xcn2 xn vbpc cn avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xcn1
-xcn3 xn vbpc cn avdd sg13_lv_pmos w=20u l=1u ng=2 ; twin of xcn1
+xpn1 xn vbp ps avdd sg13_lv_pmos w=10u l=8u ; matches xpp1, balances the two sides
+xpn2 xn vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xpn1
+xpn3 xn vbp ps avdd sg13_lv_pmos w=10u l=8u ; twin of xpn1
 
 * tail
-xt1 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; six copies of xnr set the 6:1 ratio, i_d = 60 ua
-xt2 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
-xt3 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
-xt4 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
-xt5 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
-xt6 tail vbn ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
+xt1 tail ib ns avss sg13_lv_nmos w=8u l=8u ; six units against the two of xnr give 3:1, i_d = 60 ua
+xt2 tail ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
+xt3 tail ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
+xt4 tail ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
+xt5 tail ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
+xt6 tail ib ns avss sg13_lv_nmos w=8u l=8u ; twin of xt1
 
 * steering
 xsp xp gp tail avss sg13_lv_nmos w=8u l=0.13u ; short for speed, wide so the tail sits just below xp
@@ -76,8 +78,7 @@ xdnq gn steer avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; matches xdpq
 
 * estimated wiring
 cw1 ib avss 5f
-cw2 vbpc avss 5f
-cw3 vbn avss 5f
+cw2 vbp avss 5f
 cw5 tail avss 3f
 
 .ends dac
