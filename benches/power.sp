@@ -15,8 +15,10 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
-set xtrtol=7
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here. 5 rather than the
+* analog default of 7: with 7 one mismatch sample of the wake run stopped with 'timestep too small' at
+* a near-balanced comparator decision (doc/failures/wake-timestep-too-small.rst)
+set xtrtol=5
 save i(vavdd) i(vdvdd) v(valid) v(avdd) v(half)
 tran 0.5n 2.0u
 meas tran valid_at when v(valid)=v(half) rise=1

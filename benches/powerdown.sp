@@ -11,8 +11,10 @@ vinn vinn_s 0 {vicm}
 
 .control
 set num_threads=1
-* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
-set xtrtol=7
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here. 5 rather than the
+* analog default of 7: with 7 one mismatch sample of the wake run stopped with 'timestep too small' at
+* a near-balanced comparator decision (doc/failures/wake-timestep-too-small.rst)
+set xtrtol=5
 save i(vavdd) v(xdut.bias_en)
 tran 0.5n 1.2u
 meas tran bias_en_max max v(xdut.bias_en) from=0.1u to=1.2u

@@ -12,8 +12,10 @@ vinn vinn_s 0 sin({vicm} -0.15 97.65625k)
 
 .control
 set num_threads=1
-* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here
-set xtrtol=7
+* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here. 5 rather than the
+* analog default of 7: with 7 one mismatch sample of the wake run stopped with 'timestep too small' at
+* a near-balanced comparator decision (doc/failures/wake-timestep-too-small.rst)
+set xtrtol=5
 set wr_singlescale
 save v(dout) v(xdut.op) v(xdut.on)
 tran 0.5n 42.3u
