@@ -68,11 +68,11 @@ xsn xn gn tail avss sg13_lv_nmos w=8u l=0.13u ; twin of xsp
 * switch drivers
 * nand gates hold both switches on until steer rises, so the tail runs and settles from en on
 xdpp gp db avdd avdd sg13_lv_pmos w=2u l=0.13u ; strong rise and weak fall make the switches overlap at the crossing
-xdpn gp db dps avss sg13_lv_nmos w=0.4u l=0.13u ; narrow, with xdps it gives gp the weak fall of a 0.3 um device
+xdpn gp db dps avss sg13_lv_nmos w=0.6u l=0.13u ; narrow, with xdps it gives gp a weak fall; at 0.4 um the xp current crossed on the slow tail of that fall and moved 5.7 ps with overdrive at ss, 1.32 v, -40 c, wcs
 xdps dps steer avss avss sg13_lv_nmos w=1.2u l=0.13u ; wide series switch, static while converting
 xdpq gp steer avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; small, only holds gp high before steer
 xdnp gn d avdd avdd sg13_lv_pmos w=2u l=0.13u ; matches xdpp
-xdnn gn d dns avss sg13_lv_nmos w=0.4u l=0.13u ; matches xdpn
+xdnn gn d dns avss sg13_lv_nmos w=0.6u l=0.13u ; matches xdpn
 xdns dns steer avss avss sg13_lv_nmos w=1.2u l=0.13u ; matches xdps
 xdnq gn steer avdd avdd sg13_lv_pmos w=0.3u l=0.13u ; matches xdpq
 
