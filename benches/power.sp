@@ -3,8 +3,9 @@ supply power of the converting macro
 .include $ROOT/cells/alsbiq.spice
 .include $ROOT/benches/macro.inc
 .param release=100n
-* reltol 1e-3 halves the run time, and the loop shapes the step errors with the quantization noise
-.options method=gear reltol=1e-3
+* reltol 5e-4 costs about a quarter more time than 1e-3, with which two mismatch samples of the wake run
+* stopped on 'timestep too small' at near-balanced comparator decisions (doc/failures/wake-timestep-too-small.rst)
+.options method=gear reltol=5e-4
 
 * -6 dBFS tone near 100 kHz
 vinp vinp_s 0 sin({vicm} 0.15 97.65625k)

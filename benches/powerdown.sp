@@ -3,8 +3,9 @@ power-down supply current with the clock running
 .include $ROOT/cells/alsbiq.spice
 .include $ROOT/benches/macro.inc
 .param release=1
-* reltol 1e-3 halves the run time, and the loop shapes the step errors with the quantization noise
-.options method=gear reltol=1e-3
+* reltol 5e-4 costs about a quarter more time than 1e-3, with which two mismatch samples of the wake run
+* stopped on 'timestep too small' at near-balanced comparator decisions (doc/failures/wake-timestep-too-small.rst)
+.options method=gear reltol=5e-4
 
 vinp vinp_s 0 {vicm}
 vinn vinn_s 0 {vicm}
