@@ -5,6 +5,10 @@ PYTHON  ?= python3
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
+# a recipe that pipes signoff into tee fails when signoff fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all rtl layout extract sequencer-sim sim pytest signoff test plots crossings mismatch clean
 
 all: rtl layout

@@ -1,10 +1,14 @@
 Crossings of the ranges
 =======================
 
-Drawn core
-----------
+Drawn core, low-noise DAC
+-------------------------
 
-Each block's shortest bench except loop_delay was run again at all sixteen combinations of ss and ff transistors, 1.08 and 1.32 V, -40 and 125 C, and worst-case (wcs) and best-case (bcs) passives, on the netlists of the commit that simulates the drawn amplifier, common-mode feedback and network through their merged extraction (doc/layout.rst), outside CI: `signoff sim benches/crossings.toml amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start noise --corner (the sixteen) -j 2`. The bias generator, its amplifier and the DAC are still schematics. loop_delay does not hold the drawn cells and was not run again; the wake-up was not run again on these netlists (listed in signoff/pending as crossings-wake-final), so its figures below the second heading are from the schematic.
+Each block's shortest bench and the wake-up at -0.5 and +0.5 FS were run at all sixteen combinations of ss and ff transistors, 1.08 and 1.32 V, -40 and 125 C, and worst-case (wcs) and best-case (bcs) passives, outside CI, with the drawn amplifier, common-mode feedback and network simulated through their merged extraction (doc/layout.rst) and the bias generator, its amplifier, the DAC, the ELD DAC and the comparator as schematics, with the commands of ``make crossings``:
+
+- amp_ac, amp_stb, cmfb_stb, bias_stb, bias_start, dac_start and noise: `signoff sim benches/crossings.toml ... --corner (the sixteen) -j 4` on the commit that installs the DAC's noise fix (doc/failures/dac-flicker-noise.rst). The later commits change the DAC's switch drivers, which are static in these benches, and the whole-macro decks' options, which these benches do not use.
+- loop_delay: the same command on the commit that gives the switch drivers 0.6 um pull-downs (doc/failures/dac-edge-spread-crossing.rst).
+- wake: `signoff sim benches/crossings.toml wake --corner (the sixteen) --at vin=-0.5,0.5 --samples 0 -j 5` on the commit that runs the whole-macro decks at reltol 5e-4. Where it was run at two inputs, the worse of the two is given.
 
 .. list-table::
    :header-rows: 1
@@ -16,8 +20,12 @@ Each block's shortest bench except loop_delay was run again at all sixteen combi
      - bias_stb.pm_deg
      - bias_start.settle_ns
      - dac_start.settle_ns
+     - loop_delay.delay_ns
+     - loop_delay.spread_ps
      - noise.additive_uvrms
      - noise.reference_uvrms
+     - wake.valid_us, -0.5 and +0.5 FS
+     - wake.mean_error_fs, -0.5 and +0.5 FS
    * - Limit
      - at least 75
      - at least 45
@@ -25,154 +33,225 @@ Each block's shortest bench except loop_delay was run again at all sixteen combi
      - at least 45
      - at most 300
      - at most 396
+     - at most 4
+     - at most 5
      - at most 40
      - at most 150
+     - at most 1
+     - at most 0.03
    * - ff, 1.08 V, 125 C, bcs
      - 109.5
-     - 80.21
-     - 105
-     - 70.48
-     - 266.9
-     - 352.5
-     - 73.62, missed
-     - 269.7, missed
+     - 80.17
+     - 105.1
+     - 70.35
+     - 260.2
+     - 261.5
+     - 1.255
+     - 0.13
+     - 42.9, missed
+     - 143
+     - 0.626
+     - 0.02
    * - ff, 1.08 V, 125 C, wcs
-     - 90.26
+     - 90.27
      - 78.13
-     - 111.5
-     - 69.05
-     - 257.4
-     - 349
-     - 79.69, missed
-     - 298.7, missed
+     - 111.7
+     - 69.13
+     - 248.4
+     - 264.4
+     - 1.268
+     - 0.2
+     - 45.63, missed
+     - 156.5, missed
+     - 0.626
+     - 0.02
    * - ff, 1.08 V, -40 C, bcs
      - 169.4
-     - 54.46
-     - 67.95
-     - 61.33
-     - 192.1
-     - 273.6
-     - 71.83, missed
-     - 266.4, missed
+     - 54.49
+     - 68.7
+     - 61.21
+     - 176.6
+     - 240.9
+     - 1.106
+     - 0.01
+     - 32.64
+     - 114.4
+     - 0.626
+     - 0
    * - ff, 1.08 V, -40 C, wcs
      - 136.8
-     - 55.18
-     - 77.84
-     - 59.15
-     - 201.3
-     - 319.9
-     - 77.8, missed
-     - 292.8, missed
+     - 55.2
+     - 78.65
+     - 59.03
+     - 186.1
+     - 312.1
+     - 1.119
+     - 0.05
+     - 35.2
+     - 126
+     - 0.626
+     - 0
    * - ff, 1.32 V, 125 C, bcs
      - 113.3
-     - 80.5
-     - 103
-     - 69.89
-     - 208.6
-     - 224.1
-     - 74.71, missed
-     - 274.3, missed
+     - 80.47
+     - 103.2
+     - 69.85
+     - 189.3
+     - 263.1
+     - 1.008
+     - 0.11
+     - 43.22, missed
+     - 144
+     - 0.626
+     - 0
    * - ff, 1.32 V, 125 C, wcs
      - 93.18
      - 78.57
-     - 109.1
-     - 68.5
-     - 303.6, missed
-     - 365.8
-     - 80.61, missed
-     - 302.7, missed
+     - 109.3
+     - 68.63
+     - 263.2
+     - 295.1
+     - 1.019
+     - 0.08
+     - 45.99, missed
+     - 157.2, missed
+     - 0.626
+     - 0.02
    * - ff, 1.32 V, -40 C, bcs
      - 177.7
-     - 55.53
-     - 76.84
-     - 60.32
-     - 188.7
-     - 236.9
-     - 72.99, missed
-     - 271.2, missed
+     - 55.54
+     - 77.98
+     - 60.21
+     - 180
+     - 166.8
+     - 0.8486
+     - 0.459
+     - 33.53
+     - 116.5
+     - 0.626
+     - 0.02
    * - ff, 1.32 V, -40 C, wcs
      - 143.5
      - 56.47
-     - 86.19
-     - 58.08
-     - 194.7
-     - 192
-     - 78.93, missed
-     - 297.5, missed
+     - 87.4
+     - 57.96
+     - 184.8
+     - 290.5
+     - 0.857
+     - 0.597
+     - 36.16
+     - 128.3
+     - 0.626
+     - 0.02
    * - ss, 1.08 V, 125 C, bcs
      - 104.2
-     - 75.24
-     - 101.7
-     - 73.58
-     - 310, missed
-     - 393.5
-     - 73.95, missed
-     - 267.9, missed
+     - 75.33
+     - 102.3
+     - 73.38
+     - 289.3
+     - 267.3
+     - 1.81
+     - 0.28
+     - 42.61, missed
+     - 144.9
+     - 0.626
+     - 0.02
    * - ss, 1.08 V, 125 C, wcs
      - 85.73
-     - 73.13
-     - 109.3
-     - 70.7
-     - 291.2
-     - 390.2
-     - 80.33, missed
-     - 295.5, missed
+     - 73.16
+     - 110
+     - 70.68
+     - 283.6
+     - 319.4
+     - 1.834
+     - 0.2
+     - 45.41, missed
+     - 155.6, missed
+     - 0.626
+     - 0
    * - ss, 1.08 V, -40 C, bcs
      - 157.2
-     - 53.16
-     - 59.9
-     - 63.33
-     - 229.9
-     - 304
-     - 73.83, missed
-     - 268.9, missed
+     - 53.23
+     - 60.91
+     - 63.11
+     - 198.7
+     - 176.8
+     - 1.916
+     - 0.24
+     - 32.42
+     - 113.5
+     - 0.626
+     - 0
    * - ss, 1.08 V, -40 C, wcs
      - 126.7
-     - 53.52
-     - 70.62
-     - 60.85
-     - 222.6
-     - 351.3
-     - 79.83, missed
-     - 294.9, missed
+     - 53.58
+     - 71.52
+     - 60.66
+     - 202.8
+     - 329.1
+     - 1.941
+     - 0.45
+     - 34.89
+     - 124.4
+     - 0.626
+     - 0.02
    * - ss, 1.32 V, 125 C, bcs
      - 108
-     - 75.87
-     - 101.9
-     - 70.96
-     - 225.6
-     - 257.2
-     - 75.76, missed
-     - 274.4, missed
+     - 75.85
+     - 102
+     - 70.95
+     - 212
+     - 221.6
+     - 1.378
+     - 0.46
+     - 43.62, missed
+     - 145.5
+     - 0.626
+     - 0
    * - ss, 1.32 V, 125 C, wcs
      - 88.79
-     - 73.87
-     - 108.5
-     - 69.76
-     - 295.7
-     - 295.7
-     - 81.97, missed
-     - 301.5, missed
+     - 73.89
+     - 108.6
+     - 69.8
+     - 201.1
+     - 315.5
+     - 1.396
+     - 0.57
+     - 46.32, missed
+     - 157.3, missed
+     - 0.626
+     - 0
    * - ss, 1.32 V, -40 C, bcs
      - 168.1
-     - 54.41
-     - 72.69
-     - 61.35
-     - 196.8
-     - 251
-     - 76.07, missed
-     - 278.2, missed
+     - 54.44
+     - 73.94
+     - 61.22
+     - 186.4
+     - 199.9
+     - 1.427
+     - 1.81
+     - 34.24
+     - 117.5
+     - 0.626
+     - 0
    * - ss, 1.32 V, -40 C, wcs
      - 135.4
-     - 55.04
-     - 81.35
-     - 59.21
-     - 203
-     - 305.8
-     - 82.27, missed
-     - 304.9, missed
+     - 55.06
+     - 82.59
+     - 59.07
+     - 194.7
+     - 324.2
+     - 1.442
+     - 1.4
+     - 36.78
+     - 128.9
+     - 0.626
+     - 0
 
-The misses are bias_start at ss, 1.08 V, 125 C, bcs (310.0 ns) and ff, 1.32 V, 125 C, wcs (303.6 ns), and the two noise rows everywhere, all listed in signoff/pending. dac_start holds at every crossing, at most 393.5 ns.
+
+The misses are listed in signoff/pending: the additive noise route at all eight crossings at 125 C (42.6 to 46.3 uV) and the reference route at the four at 125 C with worst-case passives (155.6 to 157.3 uV); see doc/failures/dac-flicker-noise.rst. Every other row holds at every crossing. bias_start reads at most 289.3 ns (ss, 1.08 V, 125 C, bcs, where it read 310.0 ns before the DAC's noise fix), since the bias generator's ib_dac output no longer waits for its own NMOS mirror. dac_start reads at most 329.1 ns. loop_delay_spread read 5.71 ps at ss, 1.32 V, -40 C, wcs with the first switch drivers and at most 1.81 ps with the present ones.
+
+The earlier run on the drawn core with the first DAC (the commit that simulated the extraction's merged fingers) gave the same amplifier, common-mode and bias-loop figures within 2 %, bias_start up to 310.0 ns, dac_start up to 393.5 ns, and 71.8 to 82.3 uV additive and 266 to 305 uV reference noise.
 
 Schematic
 ---------

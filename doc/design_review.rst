@@ -65,11 +65,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Rows ``bias_pm`` and ``bias_start`` at every corner, and all sixteen crossings in doc/crossings.rst.
    * - The in-band noise is 293 uV rms at typ, ten times the plan, led by flicker noise of the DAC's 20u/1u reference devices (175 and 171 uV) and the bias pass device (74 uV). A loop with these levels gives 62.1 dB at slow, with no margin to the SNDR row.
      - high
-     - Budgets of 40 uV on the additive route and 150 uV static-equivalent on the reference route. The noise bench splits its total by route from ngspice's per-device shares. The fix is not installed yet (doc/failures/dac-flicker-noise.rst).
+     - Budgets of 40 uV on the additive route and 150 uV static-equivalent on the reference route. The noise bench splits its total by route from ngspice's per-device shares. Installed in part: the bias generator's copy sources straight into the DAC's tail diode, which takes three mirrors out of the feedback current's path, and the constant sources are long, uncascoded and on a gate of their own, whose noise moves both sides alike (doc/failures/dac-flicker-noise.rst). The routes fell from 77.7 and 286.7 uV at typ to 38.8 and 133.0 uV, but stay over their budgets at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead.
      - The project's rows ``noise_additive`` and ``noise_reference`` at every corner (pending with their figures), and the model's ``sndr`` row (pending).
    * - dac_en at cycle 22 released the DAC's reference, cascode bias and start-up 40 ns before the integrators were released, while vbn alone carries about 2.6 pF charged by a 10 uA replica.
      - high
-     - The DAC's reference, cascode bias, replica and tail run from bias_en. dac_en drives only the steering, whose drivers hold both switches on until it rises, and the ELD DAC. A weaker release device in the DAC's start-up keeps it from letting go at the zero-current level of vbn at ff and 125 C (doc/failures/dac-start-release.rst).
+     - The DAC's tail diode, tail and constant sources run from bias_en. dac_en drives only the steering, whose drivers hold both switches on until it rises, and the ELD DAC. Since the noise fix the DAC has no self-biased cascode, so the zero-current state and its start-up (doc/failures/dac-start-release.rst) are gone; a kick device pulls the constant sources' gate down while they give less than 90 % of their share of the tail, so the tail cannot pull the virtual grounds down on its own (doc/failures/dac-flicker-noise.rst).
      - The project's row ``dac_start`` (bias enable to the tail within 1 %, at most 396 ns against release at 440 ns) at every corner and crossing, and ``wake`` at every corner.
    * - The additive budget of 30 uV cannot hold the DAC's constant sources, whose thermal floor is near 12 uV beside 18 uV from the network and 25 uV from the amplifier.
      - medium
@@ -77,7 +77,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Row ``noise_additive``.
    * - CI took 49 min, bound by about 330 core-minutes of whole-macro transients, and ngspice drops trtol to 1 whenever XSPICE devices are present.
      - medium
-     - ``set xtrtol=7`` in the whole-macro decks, kept after comparing the wake and sine figures at typ with and without it. `make signoff` runs both configurations at once and prints each simulation's run time after each (benches/runtimes.py).
+     - ``set xtrtol=7`` in the whole-macro decks, kept after comparing the wake and sine figures at typ with and without it. `make signoff` runs both configurations at once and prints each simulation's run time after each (benches/runtimes.py). With the drawn core extracted, the extraction's coupling capacitors under 0.5 fF are grounded at both nets for simulation, which halves the whole-macro transients (doc/failures/extraction-finger-count.rst).
      - CI's wall time, recorded in the README.
    * - The amplifier's UGF is 80.3 MHz at slow against 75 MHz before any wiring is drawn.
      - medium

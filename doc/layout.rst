@@ -22,6 +22,6 @@ Checks and figures
 
 `signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS (Magic's extraction matched by netgen) and capacitance extraction on the three cells, then the row core_ac on their extraction at typ, slow, cold and fast. Its planted fault (tests/cases/fault_layout_c1_unit.patch) puts one C1 unit's top plate on the wrong virtual ground and must fail LVS. The figures of its last run are in the README. signoff/alsbiq.toml lists the three layouts, so every bench of the macro simulates their extraction; the other blocks are still schematics with estimated wire loads.
 
-Magic writes every finger of a PCell as its own transistor, about 750 in the amplifier against 45 in its schematic. With that netlist the sine run at typ had not finished after 48 minutes, against about 25 on the schematic. `make extract` therefore runs `signoff extract signoff/core.toml` and merges the parallel fingers of each transistor into one with their finger count and the sums of their widths and junction areas (benches/merge_fingers.py), keeping every wiring capacitor; signoff/alsbiq.toml names these files as the cells' extraction, which signoff checks against the schematic. The two netlists do not give the same figures: at slow amp_ac read 85.7 MHz on the merged one and 82.7 MHz on Magic's own, and at cold 126.7 against 121.5 MHz (`signoff sim` of each, same commit). The kit's model treats one transistor of n fingers and n one-finger transistors differently; the merged form is the one the schematics use. Both meet the 75 MHz row with 10 % margin.
+Magic writes every finger of a PCell as its own transistor, about 750 in the amplifier against 45 in its schematic. With that netlist the sine run at typ had not finished after 48 minutes, against about 25 on the schematic. `make extract` therefore runs `signoff extract signoff/core.toml` and merges the parallel fingers of each transistor into one with their finger count and the sums of their widths and junction areas (benches/merge_fingers.py), keeping every wiring capacitor except that each coupling capacitor under 0.5 fF between two nets becomes one to avss at each of them, which halves the whole-macro transients (doc/failures/extraction-finger-count.rst); signoff/alsbiq.toml names these files as the cells' extraction, which signoff checks against the schematic. The two netlists do not give the same figures: at slow amp_ac read 85.7 MHz on the merged one and 82.7 MHz on Magic's own, and at cold 126.7 against 121.5 MHz (`signoff sim` of each, same commit). The kit's model treats one transistor of n fingers and n one-finger transistors differently; the merged form is the one the schematics use. Both meet the 75 MHz row with 10 % margin.
 
 The cells are long rows around one channel, which keeps the wiring simple and the stubs apart but makes the bounding boxes large (amp about 1500 by 78 um). Folding the amplifier into two or three rows with their own channels is the next step for area.

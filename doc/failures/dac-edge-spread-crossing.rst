@@ -9,4 +9,4 @@ The crossings run on the low-noise DAC gave loop_delay_spread 5.71 ps at ss, 1.3
 Fix
 ---
 
-The two weak pull-down devices of the switch drivers are 0.6 um. The fall is still slower than the rise, so the switches still overlap: the tail node's lowest point at that crossing went from 0.346 to 0.327 V, against virtual grounds near 0.38 V. `signoff sim benches/crossings.toml loop_delay` at the sixteen crossings and the four corners then gave at most 1.81 ps of spread (ss, 1.32 V, -40 C, bcs) and at most 1.94 ns of delay (cold), and the rising and falling edges of the xp current at that crossing differ by 24 ps instead of 50 ps. A 0.8 um device gave 1.56 ps and 9 ps there but was not taken, so that the overlap keeps its margin at the fast corners.
+The two weak pull-down devices of the switch drivers are 0.6 um. The fall is still slower than the rise, so the switches still overlap: the tail node's lowest point at that crossing went from 0.346 to 0.327 V, against virtual grounds near 0.38 V. `signoff sim benches/crossings.toml loop_delay` at the sixteen crossings and the four corners then gave at most 1.81 ps of spread (ss, 1.32 V, -40 C, bcs) and at most 1.94 ns of delay (cold), and the rising and falling edges of the xp current at that crossing differ by 24 ps instead of 50 ps. A 0.8 um device gave 1.56 ps and 9 ps there; it was not run at the other crossings, and 0.6 um keeps the fall further from the rise, so that the switches keep their overlap.

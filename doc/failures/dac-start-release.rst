@@ -10,3 +10,5 @@ Fix
 ---
 
 The release NMOS is 16 times weaker (0.5u/2u against 2u/1u), so it lets go above the zero-current level of vbn at every crossing. A source follower from the start node that lifts vbn during the start was tried as well. It brought dac_start at slow from 402 to 346 ns, but at the hot crossings with fast transistors it overshot and settled after release (438 to 453 ns), so it was not kept.
+
+The self-biased cascode, its zero-current state and this start-up left the DAC with the noise fix of doc/failures/dac-flicker-noise.rst, whose constant sources need no cascode.

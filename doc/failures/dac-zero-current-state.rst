@@ -10,3 +10,5 @@ Fix
 ---
 
 A start-up pulls vbpc down while vbn is low (xsup, xsus, xsuk in the dac cell) and lets go once vbn passes about 0.3 V. The wake bench starts from power-down at every corner and now converts.
+
+The self-biased cascode left the DAC with the noise fix of doc/failures/dac-flicker-noise.rst, so this state no longer exists.

@@ -9,7 +9,7 @@ alsbiq is a hard macro for IHP SG13G2: a second-order continuous-time delta-sigm
                    +-- C1 from the opposite output, R2-C2 from the same output            |
                    +-- Rcm to avss                  +<--[ eld DAC ]<----------------------+
                    +<-----------------[ dac ]<--------------------------------------------+
- vref --> [ biasamp + bias ] --> 10 uA to amp, cmfb, dac, eld
+ vref --> [ biasamp + bias ] --> 10 uA to amp, cmfb, eld; 20 uA into the dac
  clk, pd, rst_n --> [ sequencer ] --> bias_en, int_rst, clk_en, dac_en, valid
 ```
 
@@ -21,32 +21,33 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 ## Results
 
-The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png) and every figure below that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged); the bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The loop model is not built yet. The figures come from one `signoff run signoff/alsbiq.toml -j 8` outside CI on the netlists of the commit that merged the extraction's fingers and widened the common-mode trim (56 min, of which the sine run took 46.5 min), and the core's from `signoff run signoff/core.toml` on the same commit. CI runs both configurations on every landing. The crossings of the ranges are in doc/crossings.rst.
+The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png) and every figure below that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged and the smallest coupling capacitors grounded); the bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The loop model is not built yet. The figures come from one `signoff run signoff/alsbiq.toml -j 3` outside CI on the commit that runs the whole-macro decks at reltol 5e-4 (47 min with other runs beside it, of which the sine run took 30.3 min), and the core's from `signoff run signoff/core.toml` in the CI run of the commit that recorded the drawn core's figures (the drawn cells have not changed since). CI runs both configurations on every landing. The crossings of the ranges are in doc/crossings.rst and thirty mismatch samples in doc/mismatch.rst.
 
 | figure | limit | value | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 62.6 dB | typ | core extracted | sine |
+| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 65.6 dB | typ | core extracted | sine |
 | amplifier unity-gain frequency, loaded | at least 75 MHz | 85.7 (slow) to 129.5 MHz | all four | core extracted | amp_ac |
 | the same, drawn cells alone with kit devices | at least 75 MHz | 86.1 (slow) to 131.3 MHz | all four | core extracted, Magic's own netlist | core_ac (signoff/core.toml) |
-| amplifier loop phase margin | at least 45 deg | 53.5 (cold) to 80.5 deg | all four | core extracted | amp_stb |
-| common-mode loop phase margin | at least 45 deg | 70.6 (cold) to 109.3 deg | all four | core extracted | cmfb_stb |
-| bias loop phase margin | at least 45 deg | 60.9 (cold) to 70.7 deg | all four | core extracted as load | bias_stb |
-| bias start-up to 1 % | at most 300 ns | 208.6 to 291.2 (slow) ns | all four | core extracted as load | bias_start |
-| DAC tail start-up to 1 % from bias enable | at most 396 ns | 224.1 to 390.2 (slow) ns | all four | core extracted as load | dac_start |
-| clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.01 (fast) to 1.91 (cold) ns | all four | schematic | loop_delay |
-| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.18 to 0.54 ps | all four | schematic | loop_delay |
+| amplifier loop phase margin | at least 45 deg | 53.6 (cold) to 80.5 deg | all four | core extracted | amp_stb |
+| common-mode loop phase margin | at least 45 deg | 71.5 (cold) to 110.0 deg | all four | core extracted | cmfb_stb |
+| bias loop phase margin | at least 45 deg | 60.7 (cold) to 70.7 deg | all four | core extracted as load | bias_stb |
+| bias start-up to 1 % | at most 300 ns | 189.4 to 283.6 (slow) ns | all four | core extracted as load | bias_start |
+| DAC tail start-up to 1 % from bias enable | at most 396 ns | 204.7 to 329.0 (cold) ns | all four | core extracted as load | dac_start |
+| clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.01 (fast) to 1.94 (cold) ns | all four | schematic | loop_delay |
+| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.11 to 0.45 ps | all four | schematic | loop_delay |
 | power-down release to valid | at most 1 us | 0.626 us | all four, vin -0.5, 0, 0.5 FS | core extracted | wake |
-| 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (fast) FS | all four, vin -0.5, 0, 0.5 FS | core extracted | wake |
-| the same under mismatch, 6 samples | at most 0.03 FS | 0 to 0.02 FS | typ, vin -0.5, 0.5 FS | core extracted | wake |
-| supply power, converting | at most 3.0 mW | 1.54 mW | typ | core extracted | power |
-| power-down analog supply current, clock running | at most 3 uA | 1.22 uA | fast | core extracted | powerdown |
-| in-band noise, additive route | at most 40 uV rms | 74.7 (fast) to 80.3 (slow) uV rms, not met | all four | .noise estimate, core extracted | noise |
-| in-band noise, reference route, static-equivalent | at most 150 uV rms | 274 (fast) to 296 (slow) uV rms, not met | all four | .noise estimate, core extracted | noise |
-| in-band input-referred noise (stretch) | at most 25 uV rms | 284 (fast) to 306 (slow) uV rms, not met | all four | .noise estimate, core extracted | noise |
+| 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (cold, -0.5 FS) FS | all four, vin -0.5, 0, 0.5 FS | core extracted | wake |
+| the same under mismatch, 6 samples | at most 0.03 FS | 0 FS | typ, vin -0.5, 0.5 FS | core extracted | wake |
+| the same, 30 samples outside CI | at most 0.03 FS | 0 to 0.02 FS, sigma 0.0069 FS at -0.5 FS | typ, vin -0.5, 0.5 FS | core extracted | `make mismatch`, doc/mismatch.rst |
+| supply power, converting | at most 3.0 mW | 1.56 mW | typ | core extracted | power |
+| power-down analog supply current, clock running | at most 3 uA | 1.27 uA | fast | core extracted | powerdown |
+| in-band noise, additive route | at most 40 uV rms | 34.9 (cold) to 45.4 (slow) uV rms, missed at slow and fast | all four | .noise estimate, core extracted | noise |
+| in-band noise, reference route, static-equivalent | at most 150 uV rms | 124.4 (cold) to 155.6 (slow) uV rms, missed at slow | all four | .noise estimate, core extracted | noise |
+| in-band input-referred noise (stretch) | at most 25 uV rms | 129 (cold) to 162 (slow) uV rms, not met | all four | .noise estimate, core extracted | noise |
 | area, amp, cmfb, sabnet (bounding boxes) | reported | 117,670, 15,133 and 67,391 um2, 200,194 um2 in all | | layout | signoff/core.toml |
 | SNDR, -6 dBFS, worst corner | at least 62 dB | not built | | model | |
 
-The amplifier grew for bandwidth before it was drawn (tail and loads 1.25 times, output stage 1.2 times, 87.4 MHz at slow on the schematic), which raised the power from 1.43 to 1.54 mW. Drawn, its first stage's common-mode loop rang near 25 MHz at cold and took the common-mode loop's margin to 37 deg; 50 fF across each first-stage resistor damps it (doc/failures/amp-first-stage-cm-ringing.rst). Every transistor row keeps at least 10 % margin at the four corners except bias start-up (3 % at slow, missed at two hot crossings) and the DAC start-up, whose project row already holds 10 % to release. The noise figures are estimates from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis, and they are split by route from ngspice's per-device shares (benches/measure.py). They are led by flicker noise of the DAC's mirrors (doc/failures/dac-flicker-noise.rst) and were not cut in this stop. Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The DAC's noise fix (doc/failures/dac-flicker-noise.rst) cut the two noise routes from 77.7 and 286.7 uV at typ to 38.8 and 133.0 uV: the bias generator now sources 20 uA straight into the DAC's tail diode, and the constant sources are long, uncascoded and on a gate of their own, brought up by a kick device. It also brought bias_start at slow from 291.2 to 283.6 ns and held it at every crossing. Both noise rows are still missed at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead; three attempts are recorded. The DAC's switch drivers fall through 0.6 um devices, since with 0.4 um the delay moved 5.7 ps with overdrive at one crossing (doc/failures/dac-edge-spread-crossing.rst). Every transistor row keeps at least 10 % margin at the four corners except bias start-up (5.5 % at slow) and the DAC start-up, whose project row already holds 10 % to release. The noise figures are estimates from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis, and they are split by route from ngspice's per-device shares (benches/measure.py). The sine figure is one 2048-cycle estimate with 20 bins in band and moves by several dB with any change of the bitstream: on one netlist, ngspice's two matrix solvers gave 62.6 and 66.5 dB (doc/failures/extraction-finger-count.rst). Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ![Spectrum of the bitstream](doc/spectrum.png)
 
@@ -77,7 +78,7 @@ pd and a low rst_n clear every flip-flop of the sequencer at once, with or witho
 | step | rising clock edges after pd falls | outputs |
 | --- | --- | --- |
 | power-down | | bias_en 0, int_rst 1, clk_en 0, dac_en 0, valid 0 |
-| bias start | 2 | bias_en 1, which also starts the DAC's reference, cascode bias and tail |
+| bias start | 2 | bias_en 1, which also starts the DAC's tail diode, tail and constant sources |
 | loop start | 22 | clk_en 1, dac_en 1, which hands the DAC's steering to the decision and enables the ELD DAC |
 | release | 24 | int_rst 0 |
 | valid | 32 | valid 1 |
@@ -109,6 +110,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-The whole-macro decks run about 270 transistors with the sequencer in co-simulation. ngspice drops trtol to 1 whenever XSPICE devices are present, so the whole-macro decks set `xtrtol=7` before the transient. At typ, side by side on two cores, the wake runs at -0.5 and +0.5 FS gave the same figures with and without it (valid at 0.626 us, mean error 0, common mode at release 0.3942 V) and took 2.3 against 3.4 min each (`signoff sim signoff/alsbiq.toml wake --corner typ --at vin=0.5,-0.5`, netlists of the first landing). The sine run at typ with it gave 65.65 dB and a peak swing of 0.322 V in 24.5 min, against 65.94 dB and 0.336 V without it in the first landing's CI. The two bitstreams differ bit by bit, and the 0.3 dB lies within the spread of a 2048-point SNDR estimate.
+The whole-macro decks run about 270 transistors with the sequencer in co-simulation. ngspice drops trtol to 1 whenever XSPICE devices are present, so the whole-macro decks set `xtrtol` before the transient (7 in the runs quoted in this paragraph, 5 and reltol 5e-4 now, doc/failures/wake-timestep-too-small.rst). At typ, side by side on two cores, the wake runs at -0.5 and +0.5 FS gave the same figures with and without it (valid at 0.626 us, mean error 0, common mode at release 0.3942 V) and took 2.3 against 3.4 min each (`signoff sim signoff/alsbiq.toml wake --corner typ --at vin=0.5,-0.5`, netlists of the first landing). The sine run at typ with it gave 65.65 dB and a peak swing of 0.322 V in 24.5 min, against 65.94 dB and 0.336 V without it in the first landing's CI. The two bitstreams differ bit by bit, and the 0.3 dB lies within the spread of a 2048-point SNDR estimate.
 
 A wake run costs about 0.95 s a clock cycle against the sine's 0.70 s, because the start-up of every bias node forces short time steps. The 4 s a cycle seen in the first landing's CI came from running its 24 wake and mismatch runs at once on 8 cores. The sine bench has a 90-minute limit. With Magic's finger-by-finger extraction of the drawn amplifier (about 750 transistors) the sine run at typ had not finished after 48 minutes, so the models configuration simulates the extraction with each transistor's fingers merged (doc/layout.rst).
