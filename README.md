@@ -113,3 +113,5 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 The whole-macro decks run about 270 transistors with the sequencer in co-simulation. ngspice drops trtol to 1 whenever XSPICE devices are present, so the whole-macro decks set `xtrtol` before the transient (7 in the runs quoted in this paragraph, 5 and reltol 5e-4 now, doc/failures/wake-timestep-too-small.rst). At typ, side by side on two cores, the wake runs at -0.5 and +0.5 FS gave the same figures with and without it (valid at 0.626 us, mean error 0, common mode at release 0.3942 V) and took 2.3 against 3.4 min each (`signoff sim signoff/alsbiq.toml wake --corner typ --at vin=0.5,-0.5`, netlists of the first landing). The sine run at typ with it gave 65.65 dB and a peak swing of 0.322 V in 24.5 min, against 65.94 dB and 0.336 V without it in the first landing's CI. The two bitstreams differ bit by bit, and the 0.3 dB lies within the spread of a 2048-point SNDR estimate.
 
 A wake run costs about 0.95 s a clock cycle against the sine's 0.70 s, because the start-up of every bias node forces short time steps. The 4 s a cycle seen in the first landing's CI came from running its 24 wake and mismatch runs at once on 8 cores. The sine bench has a 90-minute limit. With Magic's finger-by-finger extraction of the drawn amplifier (about 750 transistors) the sine run at typ had not finished after 48 minutes, so the models configuration simulates the extraction with each transistor's fingers merged (doc/layout.rst).
+
+CI on the commit that recorded the low-noise DAC's figures (a clean clone, `.ci/run` with an empty HOME) took 2116 s (35.3 min) on 8 cores and passed: SIGNOFF OPEN alsbiq with only pending rows open, SIGNOFF PASS core. Its longest runs were the sine at 29.2 min, then loop_delay at 2.0 min and the wake runs at up to 1.9 min each. The grounding of the extraction's smallest coupling capacitors took the sine run from 43.9 min in CI to about 23 min at reltol 1e-3; reltol 5e-4 put back about a quarter (doc/failures/extraction-finger-count.rst).
