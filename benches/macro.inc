@@ -1,3 +1,10 @@
+* solver settings of every whole-macro deck. reltol 5e-4 costs about a quarter more time than 1e-3,
+* with which two mismatch samples of the wake run stopped on 'timestep too small' at near-balanced
+* comparator decisions. The xspice bridges make ngspice drop trtol to 1, so each deck's control block
+* sets xtrtol=5, a little under the analog default of 7, with which one of those samples stopped
+* (doc/failures/wake-timestep-too-small.rst)
+.options method=gear reltol=5e-4
+
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}

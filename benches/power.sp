@@ -3,9 +3,6 @@ supply power of the converting macro
 .include $ROOT/cells/alsbiq.spice
 .include $ROOT/benches/macro.inc
 .param release=100n
-* reltol 5e-4 costs about a quarter more time than 1e-3, with which two mismatch samples of the wake run
-* stopped on 'timestep too small' at near-balanced comparator decisions (doc/failures/wake-timestep-too-small.rst)
-.options method=gear reltol=5e-4
 
 * -6 dBFS tone near 100 kHz
 vinp vinp_s 0 sin({vicm} 0.15 97.65625k)
@@ -16,9 +13,7 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-* the xspice bridges make ngspice drop trtol to 1, which only costs time steps here. 5 rather than the
-* analog default of 7: with 7 one mismatch sample of the wake run stopped with 'timestep too small' at
-* a near-balanced comparator decision (doc/failures/wake-timestep-too-small.rst)
+* trtol for the xspice bridges, see benches/macro.inc
 set xtrtol=5
 save i(vavdd) i(vdvdd) v(valid) v(avdd) v(half)
 tran 0.5n 2.0u
