@@ -31,6 +31,19 @@ def phase_margin(arguments):
     print(f"crossing_mhz = {crossing / 1e6:.2f}")
 
 
+def bits_after_valid(time, pd, valid, dout, supply, clock_delay, cycles):
+    """Power-down release, the valid flag's rise, and the decisions of the cycles after it."""
+    release = measure.first_rise(time, -pd, -supply / 2)
+    valid_at = measure.first_rise(time, valid, supply / 2, after=release)
+
+    # dout moves after the rising edge, so the falling edge samples it
+    first_fall = clock_delay + PERIOD / 2
+    cycles_before = max(0, int((valid_at - first_fall) // PERIOD) + 1)
+    bits = measure.sample_bits(time, dout, first_fall + cycles_before * PERIOD,
+                               PERIOD, cycles, supply / 2)
+    return release, valid_at, bits
+
+
 def wake(arguments):
     # columns: time, pd, valid, dout, clk at the comparator, vg common mode
     data = measure.read_columns(run_folder_file(arguments.file), 6)
@@ -38,15 +51,9 @@ def wake(arguments):
     supply = corner_parameter("vdd", arguments.vdd)
     vin = corner_parameter("vin", arguments.vin)
 
-    release = measure.first_rise(time, -pd, -supply / 2)
-    valid_at = measure.first_rise(time, valid, supply / 2, after=release)
+    release, valid_at, bits = bits_after_valid(time, pd, valid, dout, supply,
+                                               arguments.clock_delay, arguments.cycles)
     print(f"valid_us = {(valid_at - release) * 1e6:.4f}")
-
-    # dout moves after the rising edge, so the falling edge samples it
-    first_fall = arguments.clock_delay + PERIOD / 2
-    cycles_before = max(0, int((valid_at - first_fall) // PERIOD) + 1)
-    bits = measure.sample_bits(time, dout, first_fall + cycles_before * PERIOD,
-                               PERIOD, arguments.cycles, supply / 2)
     mean = measure.bitstream_mean(bits)
     print(f"mean_fs = {mean:.4f}")
     print(f"mean_error_fs = {abs(mean - vin):.4f}")
