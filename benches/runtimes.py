@@ -2,12 +2,16 @@
 
 python3 benches/runtimes.py build/signoff/NAME [...]
 
-A run's folder holds run.log.cmd, written as ngspice starts, and run.log, written until it
-ends, so their modification times bound the run. A folder without both is reported as
-unreadable, never skipped, and the script then exits non-zero.
+A deck's run folder holds run.log.cmd, written as ngspice starts, and run.log, written until it
+ends, so their modification times bound the run; a command bench's holds command.log.cmd and
+command.log in the same way. A folder without either pair is reported as unreadable, never
+skipped, and the script then exits non-zero.
 """
 import os
 import sys
+
+# a deck's log, then a command bench's
+LOGS = ("run.log", "command.log")
 
 
 def runs(root):
@@ -20,10 +24,14 @@ def runs(root):
             continue
         for run in sorted(os.listdir(folder)):
             where = os.path.join(folder, run)
-            start, end = os.path.join(where, "run.log.cmd"), os.path.join(where, "run.log")
-            if not (os.path.isfile(start) and os.path.isfile(end)):
+            pairs = [(os.path.join(where, f"{log}.cmd"), os.path.join(where, log))
+                     for log in LOGS]
+            bounds = next(((start, end) for start, end in pairs
+                           if os.path.isfile(start) and os.path.isfile(end)), None)
+            if bounds is None:
                 found.append((None, f"{bench} {run}"))
                 continue
+            start, end = bounds
             found.append((os.path.getmtime(end) - os.path.getmtime(start), f"{bench} {run}"))
     return found
 
@@ -38,7 +46,7 @@ def main(roots):
         print(f"run times in {root}, longest first:")
         for seconds, name in sorted(found, key=lambda item: -(item[0] or 0)):
             if seconds is None:
-                print(f"  {name}: unreadable, run.log.cmd or run.log missing")
+                print(f"  {name}: unreadable, no run.log or command.log with its .cmd")
                 status = 1
             else:
                 print(f"  {name}: {seconds / 60:.1f} min")
