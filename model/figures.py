@@ -1,0 +1,62 @@
+import dataclasses
+import math
+import os
+import sys
+
+import numpy as np
+
+from .loop import simulate
+from .noise import BAND
+from .params import PERIOD, SAMPLE_RATE, ModelError
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
+
+SETTLE_CYCLES = 256
+TONE_HZ = 100e3
+
+
+@dataclasses.dataclass(frozen=True)
+class Tone:
+    sndr_db: float
+    peak_output_v: float
+    runaway: bool
+    tone_hz: float
+
+
+def odd_bin(cycles, frequency=TONE_HZ):
+    """The odd bin nearest a frequency, so the tone is coherent in the record."""
+    return 2 * int(round(frequency * cycles * PERIOD / 2 - 0.5)) + 1
+
+
+def tone(params, amplitude_dbfs=-6, tone_bin=None, cycles=16384, noise=True, seed=1,
+         settle=SETTLE_CYCLES):
+    if tone_bin is None:
+        tone_bin = odd_bin(cycles)
+    frequency = tone_bin * SAMPLE_RATE / cycles
+    time = (np.arange(settle + cycles + 1) - settle) * PERIOD
+    vin = params.full_scale * 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * time)
+
+    run = simulate(params, vin, settle + cycles, noise=noise, seed=seed)
+    bits = run.decisions[settle:]
+
+    # a loop stuck at one decision has no tone, and its figure is the lowest there is
+    if run.runaway or np.all(bits == bits[0]):
+        return Tone(-math.inf, run.peak_output_v, run.runaway, frequency)
+    try:
+        value = measure.sndr(bits, SAMPLE_RATE, BAND, frequency)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+    return Tone(value, run.peak_output_v, run.runaway, frequency)
+
+
+def sndr_db(params, amplitude_dbfs=-6, tone_bin=None, cycles=16384, noise=True, seed=1):
+    """SNDR of a coherent tone near 100 kHz in the 500 kHz band, after 256 settling cycles."""
+    return tone(params, amplitude_dbfs, tone_bin, cycles, noise, seed).sndr_db
+
+
+def dc_mean(params, vin_fs, cycles=200, skip=8, noise=True, seed=1):
+    """Mean decision over cycles after skip cycles from the reset state, vin in units of full scale."""
+    run = simulate(params, vin_fs * params.full_scale, skip + cycles, noise=noise, seed=seed)
+    return float(np.mean(run.decisions[skip:]))
