@@ -76,4 +76,4 @@ tests/test_model.py derives the sampled loop filter from the same period propaga
 Limits
 ------
 
-The amplifier is linear with no output limit, so an overloaded or mistuned loop shows its cost partly as swing (a reversed ELD step costs about 6 dB at -6 dBFS and 12 dB at -3 dBFS at typ (means of three tones of 16384 cycles, noise off), with the peak output up from 0.33 to 0.6 V). Clock jitter and the common mode are not modelled.
+The amplifier is linear with no output limit, so an overloaded or mistuned loop shows its cost partly as swing. At typ a reversed ELD step costs about 6 dB at -6 dBFS and 12 dB at -3 dBFS, and the peak output rises from 0.33 to 0.6 V at -6 dBFS (means of three tones of 16384 cycles, noise off). Clock jitter and the common mode are not modelled.
