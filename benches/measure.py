@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -196,34 +197,108 @@ def read_noise_contributions(path):
     return values
 
 
+def device_names(names):
+    """The names that are a device's total, not one of its parts (its name and a suffix)."""
+    known = set(names)
+    return [name for name in names
+            if not any(name[index] in "_ " and name[:index] in known
+                       for index in range(1, len(name)))]
+
+
+def device_instance(key):
+    """Instance path of a device key such as n.xdac.xmp0.nsg13_lv_pmos, r.xamp.rfloat0 or rinp."""
+    words = key.split(".")
+    return ".".join(words[1:-1]) if len(words) > 2 else key
+
+
+def noise_route(instance, routes=NOISE_ROUTES):
+    import fnmatch
+
+    route = next((group for group, pattern in routes if fnmatch.fnmatchcase(instance, pattern)), None)
+    if route is None:
+        raise MeasureError(f"device {instance} is in no noise route")
+    return route
+
+
 def device_totals(values):
     """Each device's total, dropping its parts (a part's name is its device's name and a suffix)."""
     names = [name for name in values if name != TOTAL]
     totals = {}
-    for name in names:
-        if any(name != other and name.startswith(other) and name[len(other)] in "_ "
-               for other in names):
-            continue
-        key = name[len(TOTAL) + 1:]
-        words = key.split(".")
-        instance = ".".join(words[1:-1]) if len(words) > 2 else key
+    for name in device_names(names):
+        instance = device_instance(name[len(TOTAL) + 1:])
         totals[instance] = math.hypot(totals.get(instance, 0.0), values[name])
     return totals
 
 
 def noise_routes(values, routes=NOISE_ROUTES, tolerance=0.02):
     """Root-sum-square noise of each route; fails on a device in no route or totals that disagree."""
-    import fnmatch
-
     sums = {}
     for instance, value in device_totals(values).items():
-        route = next((group for group, pattern in routes if fnmatch.fnmatchcase(instance, pattern)),
-                     None)
-        if route is None:
-            raise MeasureError(f"device {instance} is in no noise route")
+        route = noise_route(instance, routes)
         sums[route] = sums.get(route, 0.0) + value ** 2
 
     total = values[TOTAL]
     if total <= 0 or abs(math.sqrt(sum(sums.values())) / total - 1) > tolerance:
         raise MeasureError("the devices do not add up to the total noise")
     return {route: math.sqrt(power) for route, power in sums.items()}
+
+
+SPECTRUM = "onoise_"
+
+
+def read_vector_names(path):
+    """Vector names from ngspice's display of a plot."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    names = [match.group(1) for match in
+             (re.match(r"^\s+(\S+)\s*:\s*(voltage-density|frequency)", line) for line in lines)
+             if match]
+    if not names:
+        raise MeasureError(f"{path}: no vectors listed")
+    return names
+
+
+def noise_route_spectra(spectra, output_total, input_total, routes=NOISE_ROUTES, tolerance=0.02):
+    """Input-referred density of each route in V^2/Hz from each device's output density in V/rtHz.
+
+    spectra maps the noise1 vector names of the device totals (onoise_ and the device key) to
+    their densities. Each route is referred to the input by the gain onoise / inoise at every
+    frequency, and the devices must add up to the output total at every frequency."""
+    output_total = np.asarray(output_total, dtype=float)
+    input_total = np.asarray(input_total, dtype=float)
+    if np.any(input_total <= 0) or np.any(output_total <= 0):
+        raise MeasureError("the total noise is not positive")
+    sums = {}
+    for name, density in spectra.items():
+        if not name.startswith(SPECTRUM):
+            raise MeasureError(f"{name} is not an output noise vector")
+        density = np.asarray(density, dtype=float)
+        if density.shape != output_total.shape or not np.all(np.isfinite(density)):
+            raise MeasureError(f"{name}: spectrum does not match the total")
+        route = noise_route(device_instance(name[len(SPECTRUM):]), routes)
+        sums[route] = sums.get(route, 0.0) + density ** 2
+    if not sums:
+        raise MeasureError("no device spectra")
+    added = np.sqrt(sum(sums.values()))
+    if np.max(np.abs(added / output_total - 1)) > tolerance:
+        raise MeasureError("the device spectra do not add up to the total at every frequency")
+    gain = (output_total / input_total) ** 2
+    return {route: power / gain for route, power in sums.items()}
+
+
+def band_rms(frequency, density, low, high):
+    """Root of a density integrated from low to high, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise MeasureError("the band leaves the spectrum")
+    inside = (frequency > low) & (frequency < high)
+    log_edges = np.log([low, high])
+    log_points = np.concatenate(([log_edges[0]], np.log(frequency[inside]), [log_edges[1]]))
+    values = np.interp(log_points, np.log(frequency), density * frequency)
+    return math.sqrt(float(np.trapezoid(values, log_points)))
