@@ -24,7 +24,7 @@ OVERDRIVES = (0.001, 0.01, 0.1)
 NOISE_LOW = 10.0
 NOISE_BAND = 500e3
 NOISE_TOP = 25e6
-DRAWN_SOURCE = "extracted"
+NOISE_AGREEMENT = 0.03
 
 # a log that holds one of these stops the extraction, since ngspice carries on after most of them
 LOG_FAILURES = re.compile(r"(?i)\berror\b|timestep too small|transient op|singular matrix|"
@@ -75,8 +75,11 @@ class Simulator:
 
         start = time.monotonic()
         with open(self.path(name + ".log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
+            try:
+                result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                        stdout=log, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise MeasureError(f"ngspice: {error.strerror}") from error
         self.seconds[name] = self.seconds.get(name, 0.0) + time.monotonic() - start
         with open(self.path(name + ".log")) as log:
             text = log.read()
@@ -441,8 +444,10 @@ def comparator_noise(simulator, state):
     # ngspice has no periodic noise analysis and its devices are silent in transient, so the
     # estimate takes .noise of the tail and input pair at the mid-integration operating point and
     # weights the input-referred density by the sinc squared of the integration time taken from
-    # the ramp, which is a noise bandwidth of 1 / (2 T_int) for white noise; the cross-coupled
-    # pairs, the latch and kT/C of the integrating nodes are left out
+    # the ramp, which is a noise bandwidth of 1 / (2 T_int) for white noise. The integration is
+    # taken to end once the strongarm outputs have fallen by 0.3 V, about a pmos threshold. The
+    # cross-coupled pairs, the latch, kT/C of the integrating nodes and flicker noise below 1 kHz
+    # (which the loop shapes like a slow offset) are left out.
     simulator.run("comparator_noise", devices=strongarm_devices(simulator.netlist),
                   input_cm=f"{state['input_cm']:.6f}", level=f"{state['level']:.6f}")
     data = measure.read_columns(simulator.path("comparator_noise.txt"), 2)
@@ -462,7 +467,7 @@ def delay_drive(targets, states, gain, step, constant, output_cm):
 
 
 def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, repeat=4,
-               attempts=3, step_size="20p"):
+               attempts=4, step_size="20p"):
     # each overdrive takes a falling and a rising edge in turn, so what still settles in the
     # stand-in network falls on every overdrive alike
     groups = [OVERDRIVES[-1]] * warmup + [od for _ in range(repeat // 2)
@@ -473,28 +478,31 @@ def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, r
     wanted = polarity * signs
     states = np.concatenate(([-wanted[0]], wanted[:-1]))
     edges = FIRST_EDGE + PERIOD * np.arange(count)
-    stop = edges[-1] + 6e-9
     measured = slice(warmup, count)
 
     # the eld current also drops across the 300 ohm stand-in, so the first guess of its step is
-    # larger than at the held outputs; each run refits gain, step and constant to what it saw
+    # larger than at the held outputs; a short first run and every later one refit gain, step
+    # and constant to what the comparator saw
     gain, step, constant = dc["summing_gain"], 1.16 * dc["eld_step"], 0.0
     rows = []
     for attempt in range(attempts):
+        calibration = attempt == 0
+        last = warmup + 4 if calibration else count
         drives, values = delay_drive(targets, states, gain, step, constant, simulator.output_cm)
-        name = f"delay_{attempt + 1}"
+        name = "delay_calibration" if calibration else f"delay_{attempt}"
         simulator.run("delay", name=name, drive_p=drives[0], drive_n=drives[1],
-                      step=step_size, stop=f"{stop:.6g}", wrdata=name + ".txt",
-                      vx=f"{virtual_ground:.6f}")
+                      step=step_size, stop=f"{edges[last - 1] + 6e-9:.6g}",
+                      wrdata=name + ".txt", vx=f"{virtual_ground:.6f}")
         time, clock, sp, sn, current = measure.read_columns(simulator.path(name + ".txt"), 5).T
-        seen = np.interp(edges - 0.3e-9, time, sp - sn)
+        seen = np.interp(edges[:last] - 0.3e-9, time, sp - sn)
         # d high steers the DAC current into xp to the sign of the measured current_a
-        decided = np.where(np.sign(np.interp(edges + 4.5e-9, time, current)) ==
+        decided = np.where(np.sign(np.interp(edges[:last] + 4.5e-9, time, current)) ==
                            np.sign(dc["dac_current"]), 1, -1)
-        for n in range(1, count):
+        for n in range(1, last):
             rows.append((values[n], decided[n - 1], seen[n]))
         overdrive = np.abs(seen - offset)
-        if (np.all(np.abs(overdrive[measured] / np.array(groups[measured]) - 1) < 0.1)
+        if (not calibration
+                and np.all(np.abs(overdrive[measured] / np.array(groups[measured]) - 1) < 0.1)
                 and np.all(decided == wanted)):
             break
         matrix = np.array([row[:2] + (1.0,) for row in rows])
@@ -510,7 +518,7 @@ def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, r
         chosen = chosen_groups == overdrive_value
         pairs.append([overdrive_value, float(delays[chosen].mean())])
         worst[overdrive_value] = float(delays[chosen].max())
-    return pairs, worst, overdrive[measured], attempt + 1
+    return pairs, worst, overdrive[measured], attempt
 
 
 def noise_spectra(simulator, chunk=100):
@@ -554,6 +562,11 @@ def noise_spectra(simulator, chunk=100):
 
     grid = np.append(frequency[keep], NOISE_TOP)
     band = measure.noise_routes(measure.read_noise_contributions(simulator.path("noise_band.txt")))
+    for route, density in (("additive", additive), ("reference", reference)):
+        spectrum = measure.band_rms(frequency, density, NOISE_LOW, NOISE_BAND)
+        if abs(spectrum / band.get(route, math.nan) - 1) > NOISE_AGREEMENT:
+            raise MeasureError(f"the {route} spectrum gives {spectrum * 1e6:.2f} uV in band "
+                               f"against {band.get(route, math.nan) * 1e6:.2f} uV from ngspice")
     return {
         "frequency_hz": grid, "additive_v2_hz": trimmed(additive),
         "reference_v2_hz": trimmed(reference),
@@ -649,6 +662,13 @@ def main(argv=None):
 
     for name, seconds in report["seconds"].items():
         print(f"{name} took {seconds:.1f} s", file=sys.stderr)
+    state = report["comparator"]
+    print(f"comparator integration {state['integration'] * 1e12:.1f} ps, integrating nodes at "
+          f"{state['level']:.3f} V, inputs at {state['input_cm']:.3f} V, threshold found within "
+          f"{state['resolution'] * 1e3:.3f} mV", file=sys.stderr)
+    seen = report["overdrives"] * 1e3
+    print(f"delay from {report['delay_runs']} full runs after the calibration run, overdrives "
+          f"seen {' '.join(f'{value:.3f}' for value in seen)} mV", file=sys.stderr)
     ngspice_band = report["ngspice_band"]
     for route, value in report["noise_band"].items():
         print(f"noise {route} in band {value * 1e6:.2f} uV from the spectrum, "
