@@ -326,16 +326,17 @@ def sampled_noise(frequency, density, integration):
 
 # block simulations
 
-def network(simulator):
-    simulator.run("network", vg=VIRTUAL_GROUND, vo=simulator.output_cm)
-    frequency, currents = read_complex(simulator.path("network_ac.txt"), 6)
+def network_values(frequency, currents):
+    """Network elements from the currents into each held pin with xp driven by 1 V.
+
+    currents holds, in order, the current of the source driving xp and the currents into the held
+    xn, vinp, vinn, op and on, at 100 Hz to 1 MHz a decade apart."""
     driven, held_xn, held_inp, held_inn, held_op, held_on = currents
     if frequency.size != 5:
         raise MeasureError("network_ac.txt: expected 100 Hz to 1 MHz, one point a decade")
     omega = 2 * np.pi * frequency
     low, high = 0, frequency.size - 1
 
-    # xp is driven with 1 V, every current leaving the network into a held pin is positive
     into_ground = -driven - held_xn - held_inp - held_inn - held_op - held_on
     # xp to xn counts twice to ground for a differential signal
     differential = into_ground + 2 * held_xn
@@ -346,13 +347,22 @@ def network(simulator):
         "rcm_ohm": float(1 / differential[low].real),
         "c1_f": float(held_on[high].imag / omega[high]),
         "c2_f": float(-1 / (omega[high] * branch.imag)),
-        "cx_f": float(max(differential[high].imag / omega[high], 0.0)),
+        "cx_f": float(differential[high].imag / omega[high]),
         "r_source_ohm": SOURCE_RESISTANCE,
     }
     for key in ("r1_ohm", "r2_ohm", "rcm_ohm", "c1_f", "c2_f"):
         if not values[key] > 0:
             raise MeasureError(f"network {key} is not positive")
+    if values["cx_f"] < -1e-15:
+        raise MeasureError("the virtual ground has a negative capacitance to ground")
+    values["cx_f"] = max(values["cx_f"], 0.0)
     return values
+
+
+def network(simulator):
+    simulator.run("network", vg=VIRTUAL_GROUND, vo=simulator.output_cm)
+    frequency, currents = read_complex(simulator.path("network_ac.txt"), 6)
+    return network_values(frequency, currents)
 
 
 def amplifier(simulator):
@@ -444,10 +454,10 @@ def comparator_noise(simulator, state):
     # ngspice has no periodic noise analysis and its devices are silent in transient, so the
     # estimate takes .noise of the tail and input pair at the mid-integration operating point and
     # weights the input-referred density by the sinc squared of the integration time taken from
-    # the ramp, which is a noise bandwidth of 1 / (2 T_int) for white noise. The integration is
-    # taken to end once the strongarm outputs have fallen by 0.3 V, about a pmos threshold. The
-    # cross-coupled pairs, the latch, kT/C of the integrating nodes and flicker noise below 1 kHz
-    # (which the loop shapes like a slow offset) are left out.
+    # the ramp, which is a noise bandwidth of 1 / (2 T_int) for white noise.
+    # the integration is taken to end once the strongarm outputs have fallen by 0.3 V, about a
+    # pmos threshold. the cross-coupled pairs, the latch, kT/C of the integrating nodes and flicker
+    # noise below 1 kHz (which the loop shapes like a slow offset) are left out
     simulator.run("comparator_noise", devices=strongarm_devices(simulator.netlist),
                   input_cm=f"{state['input_cm']:.6f}", level=f"{state['level']:.6f}")
     data = measure.read_columns(simulator.path("comparator_noise.txt"), 2)

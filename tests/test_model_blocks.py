@@ -239,3 +239,56 @@ def test_print_without_a_value_fails():
 def test_bad_tables_fail(name):
     with pytest.raises(MeasureError):
         model_blocks.read_complex(case(name), 1)
+
+
+# network and netlist
+
+def test_network_elements_from_pin_currents():
+    frequency = np.logspace(2, 6, 5)
+    s = 2j * np.pi * frequency
+    r1, rcm, r2, c1, c2, ground, coupling = 10e3, 14e3, 4.6e3, 7.6e-12, 7.6e-12, 0.4e-12, 0.3e-12
+    into_inp = np.full(frequency.size, 1 / r1, dtype=complex)
+    into_on = s * c1
+    into_op = 1 / (r2 + 1 / (s * c2))
+    into_xn = s * coupling
+    to_ground = 1 / rcm + s * ground
+    driven = -(into_inp + into_on + into_op + into_xn + to_ground)
+    currents = [driven, into_xn, into_inp, np.zeros_like(driven), into_op, into_on]
+    values = model_blocks.network_values(frequency, currents)
+    assert values["r1_ohm"] == pytest.approx(r1)
+    assert values["rcm_ohm"] == pytest.approx(rcm, rel=1e-6)
+    assert values["r2_ohm"] == pytest.approx(r2)
+    assert values["c1_f"] == pytest.approx(c1)
+    assert values["c2_f"] == pytest.approx(c2)
+    assert values["cx_f"] == pytest.approx(ground + 2 * coupling, rel=1e-6)
+    assert values["r_source_ohm"] == 50.0
+
+    with pytest.raises(MeasureError):
+        model_blocks.network_values(frequency, [driven + s * 2e-12] + currents[1:])
+    with pytest.raises(MeasureError):
+        model_blocks.network_values(frequency[:4], [current[:4] for current in currents])
+
+
+def test_sources_and_strongarm_from_a_netlist():
+    netlist = case("model_cells.spice")
+    assert model_blocks.sources(netlist) == {
+        "amp": "extracted", "network": "extracted", "dac": "schematic", "eld": "schematic",
+        "comparator": "schematic", "noise": "extracted core, schematic elsewhere"}
+    assert model_blocks.strongarm_devices(netlist).splitlines() == [
+        "xtail ts gclk avss avss sg13_lv_nmos w=8u l=0.13u ng=2",
+        "xip om1 sp ts avss sg13_lv_nmos w=8u l=0.3u ng=2",
+        "xin op1 sn ts avss sg13_lv_nmos w=8u l=0.3u ng=2"]
+    with pytest.raises(MeasureError):
+        model_blocks.strongarm_devices(case("model_values.txt"))
+
+
+def test_delay_drive_meets_each_target():
+    targets = np.array([0.1, -0.1, 0.01, -0.01, 0.001, -0.001]) + 2e-4
+    states = np.array([-1, 1, -1, 1, -1, 1])
+    gain, step, constant = 0.98, -0.043, 0.4e-3
+    drives, values = model_blocks.delay_drive(targets, states, gain, step, constant, 0.55)
+    assert gain * np.array(values) + step * states + constant == pytest.approx(targets, abs=1e-12)
+    first_p = [float(word) for word in drives[0].split()]
+    first_n = [float(word) for word in drives[1].split()]
+    assert first_p[1] - first_n[1] == pytest.approx(values[0], abs=1e-9)
+    assert (first_p[1] + first_n[1]) / 2 == pytest.approx(0.55)
