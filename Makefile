@@ -9,7 +9,7 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl layout extract sequencer-sim sim pytest signoff test plots crossings mismatch clean
+.PHONY: all rtl layout extract sequencer-sim flow sim pytest signoff test plots crossings mismatch clean
 
 all: rtl layout
 
@@ -34,6 +34,11 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv rtl/sequencer_tb.sv
 
 sequencer-sim: build/rtl/sequencer_tb.vvp
 	vvp -n $<
+	rtl/sequencer_bench.sh
+
+# the sequencer through the kit's OpenROAD flow into build/flow, timed at slow and fast
+flow:
+	rtl/flow/run.sh
 
 # Magic's extraction of the drawn cells with each transistor's fingers merged, which the models
 # configuration simulates (signoff checks that it matches the schematic and keeps the capacitance)

@@ -94,7 +94,7 @@ python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py).
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py). `make sequencer-sim` runs the sequencer's directed bench and then rtl/sequencer_bench.sh, the bench `sequencer`: a self-checking bench that compares every output with a reference model of the schedule under fixed-seed random pd, rst_n and clock stops, and a reset test that counts outputs left unknown. `make flow` runs rtl/flow/run.sh, the bench `flow`, which takes the sequencer through the kit's OpenROAD flow into build/flow at 50 MHz with the slow and fast Liberty corners and a 5 % derate, and prints the worst slacks and the detailed-route violations.
 
 ## Repository
 
@@ -102,10 +102,10 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 | --- | --- |
 | cells | one leaf block a file, and the top level alsbiq |
 | benches | one ngspice deck a row, the measurement code and its post-processing |
-| rtl | the sequencer, its d_cosim wrapper and its Icarus bench |
+| rtl | the sequencer, its d_cosim wrapper, its Icarus benches, and in rtl/flow its OpenROAD flow (configuration, SDC and timing report) |
 | layout | the script that draws the amplifier, its common-mode feedback and the network from the kit's PCells |
 | signoff | the configuration, the copy of the locked limits, the pending list |
-| tests | pytest tests of the measurement code; tests/cases holds their inputs and the planted layout fault |
+| tests | pytest tests of the measurement code and the flow's report reader; tests/cases holds their inputs and the planted layout and logic faults |
 | doc | design review, loop coefficients, the drawn core, crossings of the ranges, mismatch, design failure notes, the datasheet plots and their generators |
 
 ## Simulation time
