@@ -56,7 +56,7 @@ module sequencer_check_tb;
     end
   endtask
 
-  // pulse lengths in half cycles: none for a pulse inside one half cycle, then short and long ones
+  // pulse length in half cycles, zero for a pulse inside one half cycle
   function automatic int pulse_halves();
     case (pick(0, 3))
       0, 1:    return 0;
@@ -79,7 +79,7 @@ module sequencer_check_tb;
     #0.1 compare(what);
   endtask
 
-  // asynchronous events inside one half cycle; it starts 1 ns after the clock edge and lasts 9 ns
+  // asynchronous events between two clock edges, kept at least 0.8 ns from both
   task automatic half_cycle();
     int spent = 0;
     int pd_rate = clock_on ? 160 : 4;
