@@ -655,23 +655,16 @@ def extract(folder=None, header=None, netlist=None, corner=None, vdd=None, repor
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="model_blocks.py")
-    parser.add_argument("--out", default="params.json", help="parameter file in SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-
+def write_params(folder, name):
+    """Extract, write the parameter file into folder and print the block figures; returns its path."""
     report = {}
-    try:
-        parameters = extract(report=report)
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.path.join(folder, arguments.out), "w") as handle:
-            json.dump(parameters, handle, indent=1)
-    except MeasureError as error:
-        print(f"model_blocks.py: {error}", file=sys.stderr)
-        return 1
+    parameters = extract(folder=folder, report=report)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        json.dump(parameters, handle, indent=1)
 
-    for name, seconds in report["seconds"].items():
-        print(f"{name} took {seconds:.1f} s", file=sys.stderr)
+    for step, seconds in report["seconds"].items():
+        print(f"{step} took {seconds:.1f} s", file=sys.stderr)
     state = report["comparator"]
     print(f"comparator integration {state['integration'] * 1e12:.1f} ps, integrating nodes at "
           f"{state['level']:.3f} V, inputs at {state['input_cm']:.3f} V, threshold found within "
@@ -703,10 +696,24 @@ def main(argv=None):
         ("delay_spread_ps", abs(worst[0.001] - worst[0.1]) * 1e12, ".2f"),
         ("noise_additive_uvrms", report["noise_band"]["additive"] * 1e6, ".2f"),
         ("noise_reference_uvrms", report["noise_band"]["reference"] * 1e6, ".2f"),
-        ("block_seconds", sum(report["seconds"].values()), ".1f"),
     ]
-    for name, value, style in figures:
-        print(f"{name} = {value:{style}}")
+    for figure, value, style in figures:
+        print(f"{figure} = {value:{style}}")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_blocks.py")
+    parser.add_argument("--out", default="params.json", help="parameter file in SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        write_params(folder, arguments.out)
+    except MeasureError as error:
+        print(f"model_blocks.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
