@@ -9,7 +9,7 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl layout extract sequencer-sim flow sim pytest signoff test plots crossings mismatch clean
+.PHONY: all rtl layout extract sequencer-sim flow sim pytest signoff test plots crossings mismatch sweep clean
 
 all: rtl layout
 
@@ -78,7 +78,7 @@ test: sequencer-sim pytest signoff
 
 # each block's shortest bench and the wake-up at every crossing of the ranges, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.._1[03][28]_.*\)"/\1/p' benches/crossings.toml | tr '\n' ',' | sed 's/,$$//')
-CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise
+CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise model
 JOBS ?= 8
 
 crossings: rtl layout extract
@@ -95,7 +95,16 @@ mismatch: rtl layout extract
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/wake/spec/values.csv wake_mean_mismatch
 
-# datasheet curves from the sine and wake runs at typ
+# the loop model's SNDR against f_u/fs and input amplitude on the block parameters of typ and slow,
+# outside CI
+sweep: rtl layout extract
+	mkdir -p build/sweep
+	signoff sim signoff/alsbiq.toml model --corner typ,slow -j 2 --out build/sweep/blocks 2>&1 \
+	  | tee build/sweep/blocks.txt
+	$(PYTHON) -m model.sweep build/sweep/blocks/spec/model/typ/params.json \
+	  build/sweep/blocks/spec/model/slow/params.json --out doc
+
+# datasheet curves from the sine, wake and model runs at typ
 plots: layout
 	$(PYTHON) doc/plots.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_plot.py -rd gds=build/gds -rd png=doc/layout.png

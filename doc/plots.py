@@ -1,9 +1,11 @@
 """Datasheet plots from the run folder that `signoff run signoff/alsbiq.toml` leaves.
 
-python3 doc/plots.py [FOLDER] writes doc/spectrum.png from the sine bench at typ and
-doc/wake.png from the wake bench at typ, vin = 0.5 FS. FOLDER defaults to
+python3 doc/plots.py [FOLDER] writes doc/spectrum.png from the sine bench at typ,
+doc/wake.png from the wake bench at typ, vin = 0.5 FS, and doc/noise.png from the noise spectra
+in the block-parameter file of the model bench at typ. FOLDER defaults to
 build/signoff/alsbiq/spec; the PNG files are generated and not edited by hand.
 """
+import json
 import os
 import sys
 
@@ -62,10 +64,30 @@ def wake(folder, output):
     figure.savefig(output)
 
 
+def noise(folder, output):
+    with open(os.path.join(folder, "params.json")) as handle:
+        table = json.load(handle)["noise"]
+    frequency = np.array(table["frequency_hz"])
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for name, label in (("additive_v2_hz", "additive route"), ("reference_v2_hz", "reference route")):
+        density = np.sqrt(np.array(table[name])) * 1e9
+        axes.loglog(frequency, density, label=label, linewidth=0.8)
+    axes.axvline(500e3, color="grey", linestyle="--", linewidth=0.7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred (nV/sqrt(Hz))")
+    axes.set_title("input-referred noise, .noise with the decision held, typ, core extracted",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv):
     runs = argv[1] if len(argv) > 1 else RUNS
     spectrum(os.path.join(runs, "sine", "typ"), os.path.join(ROOT, "doc", "spectrum.png"))
     wake(os.path.join(runs, "wake", "typ_vin_0.5"), os.path.join(ROOT, "doc", "wake.png"))
+    noise(os.path.join(runs, "model", "typ"), os.path.join(ROOT, "doc", "noise.png"))
 
 
 if __name__ == "__main__":
