@@ -95,14 +95,14 @@ mismatch: rtl layout extract
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/wake/spec/values.csv wake_mean_mismatch
 
-# the loop model's SNDR against f_u/fs and input amplitude on the block parameters of typ and slow,
+# the loop model's SNDR against f_u/fs and input amplitude on the block parameters of typ and cold,
 # outside CI
 sweep: rtl layout extract
 	mkdir -p build/sweep
-	signoff sim signoff/alsbiq.toml model --corner typ,slow -j 2 --out build/sweep/blocks 2>&1 \
+	signoff sim signoff/alsbiq.toml model --corner typ,cold -j 2 --out build/sweep/blocks 2>&1 \
 	  | tee build/sweep/blocks.txt
 	$(PYTHON) -m model.sweep build/sweep/blocks/spec/model/typ/params.json \
-	  build/sweep/blocks/spec/model/slow/params.json --out doc
+	  build/sweep/blocks/spec/model/cold/params.json --out doc
 
 # datasheet curves from the sine, wake and model runs at typ
 plots: layout

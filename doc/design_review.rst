@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - Loop coefficients that ignore the amplifier's own lag (d = 0.1, g = 0.25) give 60.9 dB for the worst tone at the slow corner with a 75 MHz amplifier.
      - high
      - The delay d counts the amplifier lag 1/(2 pi f_u), so d is about 0.25, with g = 0.15, C1 = C2 = 7.6 pF, R2 = 4.6 kOhm and k0 = 0.061 FS (see the loop coefficients note).
-     - Row ``sndr`` at every corner, with the model fed the loaded two-pole amplifier response (pending), and a model run at best-case passives with slow transistors (pending).
+     - Row ``sndr`` at every corner, on the loop model fed with the loaded amplifier's fitted response and the measured delays of that corner (bench ``model``), and the model run at best-case passives with slow transistors and the longest delay in doc/crossings.rst.
    * - A sink-only DAC pins the virtual grounds at 0.30 V, where a cascoded sink and its switch run in triode and the 6:1 mirror ratio fails by 3 to 5 %.
      - high
      - Rcm to avss holds the virtual grounds near 0.35 V by a resistor ratio. The DAC is balanced with no net common-mode current, its sources are long-channel and replica-biased at their own drain voltage, and the input pair is long-channel PMOS.
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - With the clock stopped, a rising pd never passes the synchroniser, and a pd pulse inside a clock stop is never seen.
      - high
      - pd and a low rst_n clear every flip-flop asynchronously. Only the release of pd is synchronised.
-     - ``make sequencer-sim`` (pd with the clock stopped, a pd pulse inside a clock stop, pd and rst_n during conversion). The self-checking bench and the reset test in Icarus are pending.
+     - Rows ``sequencer_bench`` (the self-checking bench, with random pd and rst_n pulses inside and outside clock stops) and ``sequencer_reset`` (unknown outputs after reset in Icarus), and ``make sequencer-sim``.
    * - d_cosim bridges drive 1.0 V at the 1.32 V corner, leave unknown outputs at 0.5 V and switch clk_en inside the clock's high phase.
      - medium
      - The bridges drive at the corner's supply with 100 ps edges into the kit's sg13g2 buffer cells, and the comparator's clock gate is latch-based.
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - With best-case passives, slow transistors and 3 ns of delay, the first coefficients swing 1.42 V differential.
      - medium
      - g = 0.15 keeps the peak at or below 0.55 V differential.
-     - The figure ``sine.swing_peak_v`` at typ. The model run at the crossings is pending.
+     - The figure ``sine.swing_peak_v`` at typ, and the model's peak swing at the sixteen crossings in doc/crossings.rst.
    * - Above 1.6 MHz the virtual grounds follow the output common mode through C1 + C2 and close a positive loop through the input pair's tail.
      - medium
      - The common-mode loop is simulated with the network and the DAC attached.
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - The SR latch drives the DAC directly, so each DAC edge moves with the decision time. At the cold corner 20 ps rms of edge variation would take the SNDR from 63.4 dB to about 61 dB, which a model with one delay per corner cannot see.
      - high
      - The decision is retimed by a latch on a delayed clock before it reaches the DAC and the ELD DAC.
-     - Row ``loop_delay_spread`` of the project's own configuration at every corner. The delay curve in the loop model is pending.
+     - Row ``loop_delay_spread`` of the project's own configuration at every corner, the planted fault that clocks the retiming latch from the undelayed clock, and the delay at 1, 10 and 100 mV that the loop model takes at each corner.
    * - At ss, 1.32 V, -40 C with worst-case passives the bias loop does not settle: the feedback node swings between 0.39 and 0.70 V for the whole microsecond of bias_start, and the whole macro's wake run there is off by 0.16 FS. The bias benches loaded the outputs with small diodes, not with the blocks.
      - high
      - Both bias benches load the generator with the network, amplifier, common-mode feedback, ELD DAC and DAC as during the bias start step. The cause was the start-up firing again on each undershoot of the feedback node, because its release level sits just below vref at that crossing (doc/failures/bias-start-refire.rst). A hold device keeps the start-up released while the mirror runs, the release comes later, and the bias amplifier's pair is halved so that the feedback-node pole sits further above the loop crossing.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - The in-band noise is 293 uV rms at typ, ten times the plan, led by flicker noise of the DAC's 20u/1u reference devices (175 and 171 uV) and the bias pass device (74 uV). A loop with these levels gives 62.1 dB at slow, with no margin to the SNDR row.
      - high
      - Budgets of 40 uV on the additive route and 150 uV static-equivalent on the reference route. The noise bench splits its total by route from ngspice's per-device shares. Installed in part: the bias generator's copy sources straight into the DAC's tail diode, which takes three mirrors out of the feedback current's path, and the constant sources are long, uncascoded and on a gate of their own, whose noise moves both sides alike (doc/failures/dac-flicker-noise.rst). The routes fell from 77.7 and 286.7 uV at typ to 38.8 and 133.0 uV, but stay over their budgets at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead.
-     - The project's rows ``noise_additive`` and ``noise_reference`` at every corner (pending with their figures), and the model's ``sndr`` row (pending).
+     - The project's rows ``noise_additive`` and ``noise_reference`` at every corner (pending with their figures), and the model's ``sndr`` row, which injects both routes with their .noise spectra up to fs/2.
    * - dac_en at cycle 22 released the DAC's reference, cascode bias and start-up 40 ns before the integrators were released, while vbn alone carries about 2.6 pF charged by a 10 uA replica.
      - high
      - The DAC's tail diode, tail and constant sources run from bias_en. dac_en drives only the steering, whose drivers hold both switches on until it rises, and the ELD DAC. Since the noise fix the DAC has no self-biased cascode, so the zero-current state and its start-up (doc/failures/dac-start-release.rst) are gone; a kick device pulls the constant sources' gate down while they give less than 90 % of their share of the tail, so the tail cannot pull the virtual grounds down on its own (doc/failures/dac-flicker-noise.rst).
