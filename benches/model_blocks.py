@@ -21,14 +21,17 @@ FIRST_EDGE = 2e-9
 SOURCE_RESISTANCE = 50.0
 VIRTUAL_GROUND = 0.35
 OVERDRIVES = (0.001, 0.01, 0.1)
+WARMUP_OVERDRIVE = 0.25
 NOISE_LOW = 10.0
 NOISE_BAND = 500e3
 NOISE_TOP = 25e6
 NOISE_AGREEMENT = 0.03
 
 # a log that holds one of these stops the extraction, since ngspice carries on after most of them
-LOG_FAILURES = re.compile(r"(?i)\berror\b|timestep too small|transient op|singular matrix|"
-                          r"no convergence|failed")
+LOG_FAILURES = re.compile(r"(?i)\berror\b|timestep too small|transient op|matrix is singular|"
+                          r"no convergence|iteration limit|aborted|failed")
+STEPPING = re.compile(r"(?i)\b(gmin|source) stepping (failed|completed)")
+NEW_OPERATING_POINT = re.compile(r"(?i)starting (dynamic|spice3) gmin stepping")
 
 
 # simulator
@@ -83,10 +86,34 @@ class Simulator:
         self.seconds[name] = self.seconds.get(name, 0.0) + time.monotonic() - start
         with open(self.path(name + ".log")) as log:
             text = log.read()
-        failure = LOG_FAILURES.search(text)
+        failure = log_failure(text)
         if result.returncode != 0 or failure:
-            reason = failure.group(0) if failure else f"exit status {result.returncode}"
+            reason = failure or f"exit status {result.returncode}"
             raise MeasureError(f"{name}: ngspice reports '{reason}', see {name}.log")
+
+
+def log_failure(text):
+    """First failure in an ngspice log, or None.
+
+    A singular matrix on the way to an operating point is only a warning, since ngspice goes on
+    to gmin and then source stepping. A stepping stage that failed is forgiven when a later stage
+    of the same operating point completed, and is the failure when none did."""
+    pending = None
+    # ngspice's progress output can run several notes into one line
+    for line in re.split(r"\n|(?=\b(?:Note|Warning|Error):)", text):
+        if pending and NEW_OPERATING_POINT.search(line):
+            return pending
+        stepping = STEPPING.search(line)
+        if stepping:
+            if stepping.group(2).lower() == "completed":
+                pending = None
+            elif pending is None:
+                pending = stepping.group(0)
+            continue
+        failure = LOG_FAILURES.search(line)
+        if failure:
+            return failure.group(0)
+    return pending
 
 
 def read_values(path, names):
@@ -244,7 +271,7 @@ def rational_fit(frequency, response, poles_count, zeros_count, scale, iteration
             sorted((float(-root.real * to_hz) for root in zeros), key=abs))
 
 
-def fit_response(frequency, response, shapes=((2, 0), (2, 1), (3, 1), (3, 2), (4, 2)),
+def fit_response(frequency, response, shapes=((2, 0), (2, 1), (3, 1), (3, 2), (4, 2), (5, 3)),
                  top=3.0, crossing_tolerance=0.01, phase_tolerance=2.0, worst_tolerance=(1.0, 5.0)):
     """Least-squares fit of gain, poles and zeros to a complex response, fewest terms that pass.
 
@@ -476,11 +503,26 @@ def delay_drive(targets, states, gain, step, constant, output_cm):
             for sign in (1, -1)], values
 
 
+def delay_run_accepted(overdrive, decided, groups, wanted, warmup):
+    """Every measured edge within 10 % of its overdrive, and every decision from the last warm-up
+    edge on as intended; the earlier warm-up decisions may still be out of step."""
+    measured = slice(warmup, len(groups))
+    if len(overdrive) != len(groups) or len(decided) != len(groups):
+        raise MeasureError("the delay run does not hold every edge")
+    within = np.abs(np.asarray(overdrive)[measured] / np.array(groups[measured]) - 1) < 0.1
+    return bool(np.all(within) and np.all(np.asarray(decided)[warmup - 1:] ==
+                                          np.asarray(wanted)[warmup - 1:]))
+
+
 def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, repeat=4,
                attempts=4, step_size="20p"):
     # each overdrive takes a falling and a rising edge in turn, so what still settles in the
-    # stand-in network falls on every overdrive alike
-    groups = [OVERDRIVES[-1]] * warmup + [od for _ in range(repeat // 2)
+    # stand-in network falls on every overdrive alike.
+    # the first decision after the operating point can go either way, and a wrong one leaves
+    # every later eld state opposite to the one the drive cancels. the warm-up edges are wider
+    # than twice the eld step through the stand-in (about 60 mV at worst), so they pull the
+    # decisions back in step. they stay out of the fit, where the eld input is no longer linear
+    groups = [WARMUP_OVERDRIVE] * warmup + [od for _ in range(repeat // 2)
                                           for od in reversed(OVERDRIVES) for _ in range(2)]
     count = len(groups)
     signs = np.array([1 if n % 2 == 0 else -1 for n in range(count)])
@@ -497,7 +539,7 @@ def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, r
     rows = []
     for attempt in range(attempts):
         calibration = attempt == 0
-        last = warmup + 4 if calibration else count
+        last = warmup + 2 * len(OVERDRIVES) if calibration else count
         drives, values = delay_drive(targets, states, gain, step, constant, simulator.output_cm)
         name = "delay_calibration" if calibration else f"delay_{attempt}"
         simulator.run("delay", name=name, drive_p=drives[0], drive_n=drives[1],
@@ -508,12 +550,10 @@ def loop_delay(simulator, vdd, dc, offset, polarity, virtual_ground, warmup=3, r
         # d high steers the DAC current into xp to the sign of the measured current_a
         decided = np.where(np.sign(np.interp(edges[:last] + 4.5e-9, time, current)) ==
                            np.sign(dc["dac_current"]), 1, -1)
-        for n in range(1, last):
+        for n in range(warmup, last):
             rows.append((values[n], decided[n - 1], seen[n]))
         overdrive = np.abs(seen - offset)
-        if (not calibration
-                and np.all(np.abs(overdrive[measured] / np.array(groups[measured]) - 1) < 0.1)
-                and np.all(decided == wanted)):
+        if not calibration and delay_run_accepted(overdrive, decided, groups, wanted, warmup):
             break
         matrix = np.array([row[:2] + (1.0,) for row in rows])
         gain, step, constant = np.linalg.lstsq(matrix, np.array([row[2] for row in rows]),

@@ -1,7 +1,7 @@
 Block parameters of the loop model
 ==================================
 
-The loop model takes its parameters from block simulations at the corner it runs, one JSON file a corner. ``benches/model_blocks.py`` runs them inside the command bench ``model`` of signoff/alsbiq.toml through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn amplifier, common-mode feedback and network are simulated as their merged extraction and the other blocks as schematics. ``python3 benches/model_blocks.py --out params.json`` writes the file into $SIGNOFF_DIR and prints a few figures. Another bench gets the same dictionary from ``model_blocks.extract()``. The decks are templates under benches/model/, and every figure is read in Python from wrdata or print files. A simulation that fails, a log that reports an error or a non-converged operating point, and a fit that misses its checks all stop the script with a non-zero exit.
+The loop model takes its parameters from block simulations at the corner it runs, one JSON file a corner. ``benches/model_blocks.py`` runs them inside the command bench ``model`` of signoff/alsbiq.toml through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn amplifier, common-mode feedback and network are simulated as their merged extraction and the other blocks as schematics. ``python3 benches/model_blocks.py --out params.json`` writes the file into $SIGNOFF_DIR and prints a few figures. Another bench gets the same dictionary from ``model_blocks.extract()``. The decks are templates under benches/model/, and every figure is read in Python from wrdata or print files. A simulation that fails, a log that reports an error or an operating point that was not found, and a fit that misses its checks all stop the script with a non-zero exit. A singular matrix on the way to an operating point is only a warning, because ngspice then steps gmin and the sources. The operating point counts as found when a stepping stage completed, and as not found when every stage failed, when the analysis was aborted or when ngspice fell back on a transient operating point.
 
 Simulations
 -----------
@@ -34,9 +34,9 @@ Simulations
      - benches/noise.sp (decision held, input at +1 FS, servo), 50 points a decade from 10 Hz to 26 MHz with each device's output spectrum, then 200 a decade over the band
      - noise.frequency_hz, additive_v2_hz, reference_v2_hz
 
-The amplifier's response is fitted on the log of the complex ratio, starting from a linearised rational fit, with the decade about the unity crossing weighted five times. The fewest poles and zeros are taken that put the unity crossing within 1 % and its phase within 2 degrees of the measurement and stay within 1 dB and 5 degrees up to three times the crossing. The feed-forward path leaves a pole-zero doublet between 50 kHz and 2 MHz, so every corner needs four poles and two zeros. The sign of dc_gain is that of the response at 10 Hz.
+The amplifier's response is fitted on the log of the complex ratio, starting from a linearised rational fit, with the decade about the unity crossing weighted five times. The fewest poles and zeros are taken that put the unity crossing within 1 % and its phase within 2 degrees of the measurement and stay within 1 dB and 5 degrees up to three times the crossing. The feed-forward path leaves a pole-zero doublet between 50 kHz and 2 MHz, so every corner needs four poles and two zeros. At fast process and 125 C with wcs passives a second doublet near 4 MHz appears, and these crossings take five poles and three zeros. The sign of dc_gain is that of the response at 10 Hz.
 
-The delay deck first runs seven edges to fit the summing gain, the ELD step through the stand-in and the constant at the comparator, then runs the full pattern and accepts it when every edge sees its overdrive within 10 % and decides as intended. tau_d is the mean of the two rising and two falling decisions at each overdrive. Both virtual grounds start at their common mode, because the stand-in network settles with about 100 ns.
+The delay deck first runs nine edges to fit the summing gain, the ELD step through the stand-in and the constant at the comparator, then runs the full pattern and accepts it when every measured edge sees its overdrive within 10 % and decides as intended. The three warm-up edges take 250 mV. The first decision after the operating point can go either way, and a wrong one leaves every later ELD state opposite to the one the drive cancels. The ELD step through the stand-in reaches about 60 mV at fast process, 1.32 V and -40 C, so a 100 mV warm-up cannot pull the decisions back in step there. The warm-up edges are left out of the fit. tau_d is the mean of the two rising and two falling decisions at each overdrive. Both virtual grounds start at their common mode, because the stand-in network settles with about 100 ns.
 
 The noise spectra are split by route from the device totals of the noise1 plot with the rules of NOISE_ROUTES in benches/measure.py and referred to the input by (onoise / inoise)^2 at each frequency. The script fails unless the in-band integral of each route is within 3 % of ngspice's own sum over the band, which is the noise bench's figure.
 

@@ -15,6 +15,34 @@ def case(name):
     return os.path.join(CASES, name)
 
 
+# ngspice logs
+
+def log_text(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize("name", ["ngspice_recovered.log", "ngspice_recovered_by_source.log"])
+def test_recovered_operating_point_passes(name):
+    assert model_blocks.log_failure(log_text(name)) is None
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("ngspice_no_operating_point.log", "gmin stepping failed"),
+    ("ngspice_failed_then_later_op.log", "gmin stepping failed"),
+    ("ngspice_transient_op.log", "Transient op"),
+    ("ngspice_ac_aborted.log", "iteration limit"),
+])
+def test_missing_operating_point_fails(name, reason):
+    assert model_blocks.log_failure(log_text(name)) == reason
+
+
+def test_other_log_failures():
+    assert model_blocks.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
+    assert model_blocks.log_failure("Error: matrix is singular") == "Error"
+    assert model_blocks.log_failure("No. of Data Rows : 5\n") is None
+
+
 # amplifier fit
 
 FREQUENCY = np.logspace(1, 10, 181)
@@ -52,6 +80,17 @@ def test_zero_and_third_pole_fitted_back():
     assert fit["dc_gain"] == pytest.approx(800.0, rel=0.01)
     assert fit["poles_hz"][:2] == pytest.approx([2e4, 1.5e7], rel=0.01)
     assert fit["zeros_hz"] == pytest.approx([1.5e8], rel=0.05)
+
+
+def test_second_doublet_takes_five_poles():
+    poles, zeros = [5.8e4, 1.16e6, 6.9e6, 1.4e7, 1.8e9], [8.8e4, 3.85e6, 1.3e8]
+    response = model_blocks.response_model(FREQUENCY, 360.0, poles, zeros)
+    with pytest.raises(MeasureError, match="4 poles 2 zeros"):
+        model_blocks.fit_response(FREQUENCY, response, shapes=((4, 2),))
+    fit = model_blocks.fit_response(FREQUENCY, response)
+    assert fit["dc_gain"] == pytest.approx(360.0, rel=0.01)
+    assert fit["poles_hz"] == pytest.approx(poles, rel=0.02)
+    assert fit["zeros_hz"] == pytest.approx(zeros, rel=0.02)
 
 
 def test_right_half_plane_zero_is_negative():
@@ -280,6 +319,41 @@ def test_sources_and_strongarm_from_a_netlist():
         "xin op1 sn ts avss sg13_lv_nmos w=8u l=0.3u ng=2"]
     with pytest.raises(MeasureError):
         model_blocks.strongarm_devices(case("model_values.txt"))
+
+
+def delay_run():
+    groups = [0.25] * 3 + [0.1, 0.1, 0.01, 0.01, 0.001, 0.001]
+    wanted = np.array([1, -1] * 4 + [1])
+    overdrive = np.array(groups) * 1.05
+    return overdrive, wanted.copy(), groups, wanted
+
+
+def test_delay_run_within_tolerance_is_accepted():
+    overdrive, decided, groups, wanted = delay_run()
+    decided[0] = -decided[0]
+    assert model_blocks.delay_run_accepted(overdrive, decided, groups, wanted, 3)
+
+
+@pytest.mark.parametrize("edge", [3, 8])
+def test_delay_run_off_target_is_refused(edge):
+    overdrive, decided, groups, wanted = delay_run()
+    overdrive[edge] = groups[edge] * 1.11
+    assert not model_blocks.delay_run_accepted(overdrive, decided, groups, wanted, 3)
+    overdrive[edge] = groups[edge] * 0.89
+    assert not model_blocks.delay_run_accepted(overdrive, decided, groups, wanted, 3)
+
+
+@pytest.mark.parametrize("edge", [2, 5])
+def test_delay_run_out_of_step_is_refused(edge):
+    overdrive, decided, groups, wanted = delay_run()
+    decided[edge] = -decided[edge]
+    assert not model_blocks.delay_run_accepted(overdrive, decided, groups, wanted, 3)
+
+
+def test_short_delay_run_fails():
+    overdrive, decided, groups, wanted = delay_run()
+    with pytest.raises(MeasureError):
+        model_blocks.delay_run_accepted(overdrive[:-1], decided, groups, wanted, 3)
 
 
 def test_delay_drive_meets_each_target():
