@@ -150,14 +150,15 @@ def read_complex(path, count):
 
 # waveforms
 
-def crossing(time, value, level, start, stop, direction=0):
-    """First time in [start, stop] where value crosses level; direction +1 rising, -1 falling."""
+def crossing(time, value, level, start, stop, direction=0, last=False):
+    """First (or last) time in [start, stop] where value crosses level; direction +1 rising,
+    -1 falling."""
     time = np.asarray(time, dtype=float)
     shifted = np.asarray(value, dtype=float) - level
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     if inside.size < 2:
         raise MeasureError("the window holds no waveform")
-    for index in inside[:-1]:
+    for index in (inside[-2::-1] if last else inside[:-1]):
         a, b = shifted[index], shifted[index + 1]
         rising = a < 0 <= b
         falling = a > 0 >= b
@@ -167,7 +168,8 @@ def crossing(time, value, level, start, stop, direction=0):
 
 
 def clock_to_dac_delays(time, clock, current, edges, clock_level, window=4.5e-9, least=5e-6):
-    """Delay from each rising clock crossing to the DAC current crossing half way to its new level."""
+    """Delay from each rising clock crossing to the DAC current crossing half way to its new level
+    for the last time."""
     delays = []
     for edge in edges:
         clock_at = crossing(time, clock, clock_level, edge - 0.5e-9, edge + 1e-9, +1)
@@ -177,7 +179,10 @@ def clock_to_dac_delays(time, clock, current, edges, clock_level, window=4.5e-9,
             raise MeasureError(f"the DAC current does not switch after the edge at {edge:g} s")
         half = (before + after) / 2
         direction = 1 if after > before else -1
-        delays.append(crossing(time, current, half, clock_at, clock_at + window, direction) - clock_at)
+        # the last crossing, because the switch's charge injection can reach half way a few
+        # tens of picoseconds before the current turns
+        delays.append(crossing(time, current, half, clock_at, clock_at + window, direction,
+                               last=True) - clock_at)
     return np.array(delays)
 
 

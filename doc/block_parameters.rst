@@ -36,7 +36,7 @@ Simulations
 
 The amplifier's response is fitted on the log of the complex ratio, starting from a linearised rational fit, with the decade about the unity crossing weighted five times. The fewest poles and zeros are taken that put the unity crossing within 1 % and its phase within 2 degrees of the measurement and stay within 1 dB and 5 degrees up to three times the crossing. The feed-forward path leaves a pole-zero doublet between 50 kHz and 2 MHz, so every corner needs four poles and two zeros. At fast process and 125 C with wcs passives a second doublet near 4 MHz appears, and these crossings take five poles and three zeros. The sign of dc_gain is that of the response at 10 Hz.
 
-The delay deck first runs nine edges to fit the summing gain, the ELD step through the stand-in and the constant at the comparator, then runs the full pattern and accepts it when every measured edge sees its overdrive within 10 % and decides as intended. The three warm-up edges take 250 mV. The first decision after the operating point can go either way, and a wrong one leaves every later ELD state opposite to the one the drive cancels. The ELD step through the stand-in reaches about 60 mV at fast process, 1.32 V and -40 C, so a 100 mV warm-up cannot pull the decisions back in step there. The warm-up edges are left out of the fit. tau_d is the mean of the two rising and two falling decisions at each overdrive. Both virtual grounds start at their common mode, because the stand-in network settles with about 100 ns.
+The delay deck first runs nine edges to fit the summing gain, the ELD step through the stand-in and the constant at the comparator, then runs the full pattern and accepts it when every measured edge sees its overdrive within 10 % and decides as intended. The three warm-up edges take 250 mV. The first decision after the operating point can go either way, and a wrong one leaves every later ELD state opposite to the one the drive cancels. The ELD step through the stand-in reaches about 60 mV at fast process, 1.32 V and -40 C, so a 100 mV warm-up cannot pull the decisions back in step there. The warm-up edges are left out of the fit. tau_d is the mean of the two rising and two falling decisions at each overdrive. Each delay is taken where the DAC current crosses half way to its new level for the last time, because the switches' charge injection can reach half way a few tens of picoseconds before the current turns. Both virtual grounds start at their common mode, because the stand-in network settles with about 100 ns.
 
 The noise spectra are split by route from the device totals of the noise1 plot with the rules of NOISE_ROUTES in benches/measure.py and referred to the input by (onoise / inoise)^2 at each frequency. The script fails unless the in-band integral of each route is within 3 % of ngspice's own sum over the band, which is the noise bench's figure.
 

@@ -223,6 +223,18 @@ def test_delay_with_unequal_levels_crosses_half_way():
     assert measured == pytest.approx(delays, abs=1e-12)
 
 
+@pytest.mark.parametrize("levels", [(-30e-6, 30e-6), (30e-6, -30e-6)])
+def test_delay_ignores_an_early_glitch_past_half_way(levels):
+    delays = [1.20e-9, 1.25e-9, 1.21e-9]
+    time, clock, current, edges = synthetic_edges(delays, levels=levels)
+    for index, (edge, delay) in enumerate(zip(edges, delays)):
+        toward = levels[1] if index % 2 == 0 else levels[0]
+        spike = np.clip(1 - np.abs(time - (edge + delay - 100e-12)) / 15e-12, 0, None)
+        current = current + 1.2 * toward * spike
+    measured = model_blocks.clock_to_dac_delays(time, clock, current, edges, 0.6)
+    assert measured == pytest.approx(delays, abs=1e-12)
+
+
 def test_delay_without_switching_fails():
     time, clock, current, edges = synthetic_edges([1.2e-9] * 3)
     with pytest.raises(MeasureError):
