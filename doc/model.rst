@@ -40,7 +40,7 @@ The states are vid, v2, one state a pole of A(s) and vs.
 Clock period
 ------------
 
-The comparator decides at t_n = n T from vs(t_n), its offset and its own Gaussian noise, and the decision is multiplied by the comparator's polarity. Both DACs switch at t_n + tau_d, with tau_d interpolated in log overdrive |vs - offset| between the three tabulated points and held outside them. The period is integrated in two segments, before and after the switching instant. The inputs are carried as extra states (vin with its slope, the DAC level and the ELD level), so each segment is one matrix exponential of the augmented system and vin is ramped between its samples at the clock edges. The exponentials for the delay at 1 mV overdrive are computed once a run. The small shift of each cycle's switching instant from that delay is applied by a Taylor series of the same exponential, so the result stays exact. Until the first decision both DACs carry no differential current, as in the reset state of the macro.
+The comparator decides at t_n = n T from vs(t_n), its offset and its own Gaussian noise, and the decision is multiplied by the comparator's polarity. Both DACs switch at t_n + tau_d, with tau_d interpolated in log overdrive |vs - offset| between the three tabulated points and held outside them. The period is integrated in two segments, before and after the switching instant. The inputs are carried as extra states (vin with its slope, the DAC level and the ELD level), so each segment is one matrix exponential of the augmented system and vin is ramped between its samples at the clock edges. Each exponential is computed once for every segment length met in a run, with the lengths rounded to 1 fs, so a delay that moves with the overdrive costs one new exponential for each new value and the result stays exact. Until the first decision both DACs carry no differential current, as in the reset state of the macro.
 
 The amplifier does not clip in the model. A loop whose amplifier output or summing node passes 100 V has run away: the run stops there, holds its last decision and is flagged.
 

@@ -152,22 +152,6 @@ def generator(equations):
     return matrix
 
 
-def exponential_times(matrix, vector, duration):
-    """expm(matrix duration) @ vector by its Taylor series, in steps short enough to converge fast."""
-    steps = max(1, math.ceil(np.abs(matrix).sum(axis=0).max() * abs(duration) / 0.5))
-    step = duration / steps
-    for _ in range(steps):
-        term = vector
-        total = vector.copy()
-        for order in range(1, 40):
-            term = (matrix @ term) * (step / order)
-            total += term
-            if np.abs(term).max() <= 1e-17 * np.abs(total).max():
-                break
-        vector = total
-    return vector
-
-
 class Switching:
     """Clock-to-DAC delay from the comparator overdrive, interpolated in log overdrive and clamped."""
 
@@ -183,23 +167,26 @@ class Switching:
 class Period:
     """Exact propagation over the two segments of a clock period, split at the DAC switching instant."""
 
+    # segment lengths are rounded to this grid, so a delay that moves with the overdrive reuses
+    # the propagators of delays met before
+    GRID = 1e-15
+
     def __init__(self, params):
         self.equations = state_equations(params)
         self.matrix = generator(self.equations)
-        self.nominal_delay = params.delay_s[0]
-        self.before = expm(self.matrix * self.nominal_delay)
-        self.after = expm(self.matrix * (PERIOD - self.nominal_delay))
+        self.propagators = {}
+
+    def propagator(self, duration):
+        steps = round(duration / self.GRID)
+        if steps not in self.propagators:
+            self.propagators[steps] = expm(self.matrix * (steps * self.GRID))
+        return self.propagators[steps]
 
     def before_switch(self, vector, delay):
-        vector = self.before @ vector
-        if delay != self.nominal_delay:
-            vector = exponential_times(self.matrix, vector, delay - self.nominal_delay)
-        return vector
+        return self.propagator(delay) @ vector
 
     def after_switch(self, vector, delay):
-        if delay != self.nominal_delay:
-            vector = exponential_times(self.matrix, vector, self.nominal_delay - delay)
-        return self.after @ vector
+        return self.propagator(PERIOD - delay) @ vector
 
 
 def input_samples(vin, cycles):
