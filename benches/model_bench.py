@@ -1,8 +1,9 @@
 """The loop model at one corner, on block parameters simulated at that corner.
 
 Run by signoff as a command bench. It prints the block figures, then the SNDR of a -6 dBFS tone
-with the noise of both routes and the comparator (sndr_db, the specification's row) and with every
-noise source off (sndr_noiseless_db, for the comparison with the transistor spectrum).
+with the noise of both routes and the comparator (sndr_db, the specification's row), with every
+noise source off (sndr_noiseless_db, for the comparison with the transistor spectrum), and the
+peak differential amplifier output of the noisy run.
 """
 import argparse
 import os
@@ -32,14 +33,15 @@ def main(argv=None):
         if not folder:
             raise measure.MeasureError("SIGNOFF_DIR is not set")
         params = model.load(model_blocks.write_params(folder, "params.json"))
-        with_noise = model.sndr_db(params, amplitude_dbfs=-6, noise=True, seed=arguments.seed)
-        without_noise = model.sndr_db(params, amplitude_dbfs=-6, noise=False)
+        with_noise = model.tone(params, amplitude_dbfs=-6, noise=True, seed=arguments.seed)
+        without_noise = model.tone(params, amplitude_dbfs=-6, noise=False)
     except (measure.MeasureError, model.ModelError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"sndr_db = {max(with_noise, FLOOR_DB):.2f}")
-    print(f"sndr_noiseless_db = {max(without_noise, FLOOR_DB):.2f}")
+    print(f"sndr_db = {max(with_noise.sndr_db, FLOOR_DB):.2f}")
+    print(f"sndr_noiseless_db = {max(without_noise.sndr_db, FLOOR_DB):.2f}")
+    print(f"swing_peak_v = {with_noise.peak_output_v:.4f}")
     return 0
 
 
