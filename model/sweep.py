@@ -61,10 +61,9 @@ def list_table(header, rows):
     return lines + [""]
 
 
-def write_table(path, paths, table, cycles, seconds):
-    names = [os.path.basename(name) for name in paths]
+def write_table(path, paths, labels, table, cycles, seconds):
     header_files = []
-    for name in names:
+    for name in labels:
         header_files += [f"{name} mean (dB)", f"{name} worst (dB)", f"{name} peak vod (V)"]
 
     fu_rows = []
@@ -118,19 +117,19 @@ def write_table(path, paths, table, cycles, seconds):
         handle.write("\n".join(lines).rstrip() + "\n")
 
 
-def write_plot(path, paths, table, kind, values, label):
+def write_plot(path, paths, labels, table, kind, values, label):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    for name in paths:
+    for name, corner in zip(paths, labels):
         points = [(value, table[name, kind, value]) for value in values]
         shown = [(value, mean, worst) for value, (mean, worst, _) in points if math.isfinite(worst)]
         if not shown:
             continue
         x, mean, worst = zip(*shown)
-        line, = axes.plot(x, mean, marker="o", markersize=3, label=f"{os.path.basename(name)} mean")
+        line, = axes.plot(x, mean, marker="o", markersize=3, label=f"{corner} mean")
         axes.plot(x, worst, linestyle="none", marker="v", markersize=3, color=line.get_color())
     axes.set_xlabel(label)
     axes.set_ylabel("SNDR (dB)")
@@ -150,8 +149,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        for path in arguments.params:
-            load(path)
+        labels = [load(path).corner for path in arguments.params]
         start = time.monotonic()
         table = run_points(arguments.params, arguments.cycles, arguments.jobs)
         seconds = time.monotonic() - start
@@ -160,10 +158,10 @@ def main(argv=None):
         return 1
 
     os.makedirs(arguments.out, exist_ok=True)
-    write_table(os.path.join(arguments.out, "sweep.rst"), arguments.params, table, arguments.cycles, seconds)
-    write_plot(os.path.join(arguments.out, "sweep_fu.png"), arguments.params, table, "fu",
+    write_table(os.path.join(arguments.out, "sweep.rst"), arguments.params, labels, table, arguments.cycles, seconds)
+    write_plot(os.path.join(arguments.out, "sweep_fu.png"), arguments.params, labels, table, "fu",
                UNITY_GAIN_RATIOS, "amplifier unity-gain frequency / fs")
-    write_plot(os.path.join(arguments.out, "sweep_amplitude.png"), arguments.params, table, "amplitude",
+    write_plot(os.path.join(arguments.out, "sweep_amplitude.png"), arguments.params, labels, table, "amplitude",
                AMPLITUDES_DBFS, "input amplitude (dBFS)")
     print(f"model.sweep: {len(arguments.params)} parameter files in {seconds:.0f} s")
     return 0
