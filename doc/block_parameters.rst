@@ -117,3 +117,5 @@ From ``signoff sim signoff/alsbiq.toml model --corner typ,slow,cold,fast -j 2``.
      - 43.21, 143.95
 
 cx holds the amplifier's input pair and its feed-forward capacitors to the output source gates, with the amplifier's outputs held. tau_d changes by less than 1.5 ps from 1 to 100 mV at every corner. It is 70 ps below the loop_delay row at typ (1.2166 ns at 1 mV) because the comparator sees the amplifier's output common mode (0.556 V at typ) rather than the bench's 0.5 V. The same deck at 0.5 V gives 1.188 to 1.219 ns against loop_delay's 1.189 to 1.2166 ns.
+
+The difference comes from the retiming clock, whose timer follows the comparator's input common mode. At ss, 1.32 V, -40 C with wcs passives the amplifier's outputs sit at 0.558 V, the comparator's inputs at 0.565 V, and clkd rises 1.005 ns after the clock edge at the pin. With the stand-in at 0.5 V the inputs sit at 0.506 V and clkd rises at 1.267 ns. The decision at 1 mV reaches q after 0.57 to 0.62 ns and 0.72 to 0.77 ns, before clkd in both cases, so d follows clkd and the delay does not move with overdrive. The deck gives 1.1708 ns at 1 mV and 1.1724 ns at 100 mV at 0.558 V, and 1.4334 ns (1.4470 ns at worst) and 1.4329 ns at 0.5 V, against loop_delay's 1.4425 ns at worst and 1.4 ps of spread.

@@ -10,3 +10,5 @@ Fix
 ---
 
 Each segment of a period is propagated by scipy's expm of the augmented system over that segment, computed once for every segment length met in a run, with the lengths rounded to 1 fs. The crossing now runs 2000 cycles in 0.17 s, and the figures at typ are unchanged (64.80 dB with noise, 66.36 dB without).
+
+The 77 ps step itself was a slip of the delay measurement, not of the circuit. The DAC current's charge injection reaches half way to the new level about 150 ps before the switch on some falling decisions, and the first crossing was taken. With the last crossing the delay deck gives 1.1708, 1.1714 and 1.1724 ns at 1, 10 and 100 mV at that crossing (doc/block_parameters.rst, Simulations).
