@@ -515,3 +515,124 @@ Each block's shortest bench and the wake-up at -0.5 and +0.5 FS were run once ou
      - 0.02
 
 The bias generator misses its 300 ns row at ss, 1.08 V, 125 C with best-case passives (309.8 ns) and at ff, 1.32 V, 125 C with worst-case passives (303.8 ns). The DAC's tail reaches 1 % in 401.8 ns at the locked slow corner against the 396 ns that keep 10 % margin to release, and within it at every crossing. The wake-up still converts at every crossing, with a mean error of at most 0.02 FS. The two noise routes miss their budgets everywhere (doc/failures/dac-flicker-noise.rst). Each miss stands in signoff/pending with its figure.
+
+Loop model
+----------
+
+The model bench (``model``) was run at the sixteen crossings with `signoff sim benches/crossings.toml model --corner (the sixteen) -j 3` on the commit that lets the block simulations recover from a warned operating point, fit five poles and three zeros where four and two miss, warm the delay deck up at 250 mV and read the DAC current's last half-way crossing (doc/block_parameters.rst). Each figure is one -6 dBFS tone near 100 kHz over 16384 cycles with a fixed seed, on the blocks simulated at that crossing. The delay is the worst edge at 1 mV of overdrive in the block deck, whose comparator sees the amplifier's own output common mode, so it reads lower than loop_delay at 0.5 V.
+
+The row sndr is missed at one crossing, ff, 1.32 V, -40 C, wcs, with 61.90 dB (62.70 dB without noise). Every worst-case-passive crossing at -40 C and 1.32 V lies within about 1.5 dB of the row, and scaling the ELD step by 0.6 or 0.8 in the model left the worst of three tones over the sixteen crossings at 62.0 and 61.4 dB, against 61.8 dB as built. The miss stands in signoff/pending as sndr-crossing.
+
+The crossing of best-case passives with slow transistors and the longest measured delay is ss, 1.08 V, 125 C, bcs (1.746 ns), where the model gives 66.67 dB, and ss, 1.08 V, -40 C, bcs (1.690 ns) gives 66.47 dB. With the measured delays, under 1.8 ns everywhere, the best-case passives are not the loop's worst case. The model's largest differential swing is 0.551 V, at ss, 1.08 V, -40 C, bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - amplifier f_u (MHz)
+     - delay at 1 mV (ns)
+     - model.sndr_db
+     - model.sndr_noiseless_db
+     - model.swing_peak_v
+   * - Limit
+     - 
+     - 
+     - at least 62
+     - 
+     - 
+   * - ss, 1.08 V, -40 C, wcs
+     - 126.74
+     - 1.7133
+     - 63.08
+     - 65.19
+     - 0.2570
+   * - ss, 1.08 V, -40 C, bcs
+     - 157.19
+     - 1.6896
+     - 66.47
+     - 66.94
+     - 0.5513
+   * - ss, 1.08 V, 125 C, wcs
+     - 85.75
+     - 1.7702
+     - 64.90
+     - 65.91
+     - 0.2432
+   * - ss, 1.08 V, 125 C, bcs
+     - 104.29
+     - 1.7458
+     - 66.67
+     - 69.83
+     - 0.4788
+   * - ss, 1.32 V, -40 C, wcs
+     - 135.39
+     - 1.1847
+     - 63.33
+     - 62.67
+     - 0.2688
+   * - ss, 1.32 V, -40 C, bcs
+     - 168.09
+     - 1.1704
+     - 66.33
+     - 66.24
+     - 0.5076
+   * - ss, 1.32 V, 125 C, wcs
+     - 88.79
+     - 1.3185
+     - 63.62
+     - 64.28
+     - 0.2451
+   * - ss, 1.32 V, 125 C, bcs
+     - 108.05
+     - 1.3025
+     - 66.86
+     - 67.52
+     - 0.4553
+   * - ff, 1.08 V, -40 C, wcs
+     - 136.88
+     - 1.0673
+     - 63.84
+     - 63.88
+     - 0.2679
+   * - ff, 1.08 V, -40 C, bcs
+     - 169.46
+     - 1.0539
+     - 65.65
+     - 67.79
+     - 0.4996
+   * - ff, 1.08 V, 125 C, wcs
+     - 90.28
+     - 1.2445
+     - 65.10
+     - 64.24
+     - 0.2511
+   * - ff, 1.08 V, 125 C, bcs
+     - 109.53
+     - 1.2311
+     - 66.16
+     - 69.03
+     - 0.4633
+   * - ff, 1.32 V, -40 C, wcs
+     - 143.54
+     - 0.7937
+     - 61.90, missed
+     - 62.70
+     - 0.2722
+   * - ff, 1.32 V, -40 C, bcs
+     - 177.66
+     - 0.7847
+     - 65.63
+     - 66.11
+     - 0.4930
+   * - ff, 1.32 V, 125 C, wcs
+     - 93.21
+     - 0.9856
+     - 63.80
+     - 65.41
+     - 0.2546
+   * - ff, 1.32 V, 125 C, bcs
+     - 113.27
+     - 0.9756
+     - 67.41
+     - 68.89
+     - 0.4424
