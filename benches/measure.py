@@ -8,12 +8,16 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, columns=None):
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from error
+
+
+def read_columns(path, columns=None):
+    lines = read_lines(path)
 
     rows = []
     for number, line in enumerate(lines, 1):
@@ -173,11 +177,7 @@ TOTAL = "inoise_total"
 
 def read_noise_contributions(path):
     """Integrated input-referred noise of each device, from ngspice's print of the noise2 plot."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
+    lines = read_lines(path)
 
     values = {}
     for number, line in enumerate(lines, 1):
@@ -248,11 +248,7 @@ SPECTRUM = "onoise_"
 
 def read_vector_names(path):
     """Vector names from ngspice's display of a plot."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
+    lines = read_lines(path)
     names = [match.group(1) for match in
              (re.match(r"^\s+(\S+)\s*:\s*(voltage-density|frequency)", line) for line in lines)
              if match]

@@ -118,11 +118,7 @@ def log_failure(text):
 
 def read_values(path, names):
     """Values of a 'print' of a few vectors, lines 'name = value'."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
+    lines = [line for line in measure.read_lines(path) if line.strip()]
     values = {}
     for line in lines:
         name, equals, value = line.partition(" = ")
