@@ -1,6 +1,6 @@
 # alsbiq
 
-alsbiq is a hard macro for IHP SG13G2: a second-order continuous-time delta-sigma modulator with a one-bit quantizer. It digitises the inductor-current and output-voltage sense signals of a multiphase buck controller, one channel per phase, over a 500 kHz band at 50 MHz sampling. Full scale is 0.6 V peak differential. It runs on sg13_lv devices from 1.08 to 1.32 V and from -40 to 125 C, powers down between bursts and wakes on a fixed schedule. Every analog block is hand-written SPICE on the kit's devices, and the wake-up sequencer is synthesisable SystemVerilog.
+alsbiq is a hard macro for IHP SG13G2: a second-order continuous-time delta-sigma modulator with a one-bit quantizer. It digitises the inductor-current and output-voltage sense signals of a multiphase buck controller, one channel per phase, over a 500 kHz band at 50 MHz sampling. Full scale is 0.6 V peak differential. It runs on sg13_lv devices from 1.08 to 1.32 V and from -40 to 125 C, powers down between bursts and wakes on a fixed schedule. Every analog block is hand-written SPICE on the kit's devices, the wake-up sequencer is synthesisable SystemVerilog, and a Python model of the loop carries the SNDR over the corners.
 
 ```
               R1        xp xn      op on      R3       sp sn
@@ -21,41 +21,64 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 ## Results
 
-The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png) and every figure below that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged and the smallest coupling capacitors grounded); the bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The loop model is not built yet. The figures come from one `signoff run signoff/alsbiq.toml -j 3` outside CI on the commit that runs the whole-macro decks at reltol 5e-4 (47 min with other runs beside it, of which the sine run took 30.3 min), and the core's from `signoff run signoff/core.toml` in the CI run of the commit that recorded the drawn core's figures (the drawn cells have not changed since). CI runs both configurations on every landing. The crossings of the ranges are in doc/crossings.rst and thirty mismatch samples in doc/mismatch.rst.
+The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png), and every figure that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged and the smallest coupling capacitors grounded). The bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The sequencer is synthesised, placed and routed by the kit's OpenROAD flow. The table gives the least, the typical and the greatest value over the four corners, and the source column says whether a figure comes from the loop model, the transistors with the core extracted, or the layout.
 
-| figure | limit | value | corner | source | run |
-| --- | --- | --- | --- | --- | --- |
-| SNDR, -6 dBFS tone near 100 kHz, 2048 cycles, 500 kHz band | at least 58 dB | 65.6 dB | typ | core extracted | sine |
-| amplifier unity-gain frequency, loaded | at least 75 MHz | 85.7 (slow) to 129.5 MHz | all four | core extracted | amp_ac |
-| the same, drawn cells alone with kit devices | at least 75 MHz | 86.1 (slow) to 131.3 MHz | all four | core extracted, Magic's own netlist | core_ac (signoff/core.toml) |
-| amplifier loop phase margin | at least 45 deg | 53.6 (cold) to 80.5 deg | all four | core extracted | amp_stb |
-| common-mode loop phase margin | at least 45 deg | 71.5 (cold) to 110.0 deg | all four | core extracted | cmfb_stb |
-| bias loop phase margin | at least 45 deg | 60.7 (cold) to 70.7 deg | all four | core extracted as load | bias_stb |
-| bias start-up to 1 % | at most 300 ns | 189.4 to 283.6 (slow) ns | all four | core extracted as load | bias_start |
-| DAC tail start-up to 1 % from bias enable | at most 396 ns | 204.7 to 329.0 (cold) ns | all four | core extracted as load | dac_start |
-| clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.01 (fast) to 1.94 (cold) ns | all four | schematic | loop_delay |
-| change of that delay from 1 mV to 100 mV overdrive | at most 5 ps | 0.11 to 0.45 ps | all four | schematic | loop_delay |
-| power-down release to valid | at most 1 us | 0.626 us | all four, vin -0.5, 0, 0.5 FS | core extracted | wake |
-| 100-cycle bitstream mean error | at most 0.03 FS | 0 to 0.02 (cold, -0.5 FS) FS | all four, vin -0.5, 0, 0.5 FS | core extracted | wake |
-| the same under mismatch, 6 samples | at most 0.03 FS | 0 FS | typ, vin -0.5, 0.5 FS | core extracted | wake |
-| the same, 30 samples outside CI | at most 0.03 FS | 0 to 0.02 FS, sigma 0.0069 FS at -0.5 FS | typ, vin -0.5, 0.5 FS | core extracted | `make mismatch`, doc/mismatch.rst |
-| supply power, converting | at most 3.0 mW | 1.56 mW | typ | core extracted | power |
-| power-down analog supply current, clock running | at most 3 uA | 1.27 uA | fast | core extracted | powerdown |
-| in-band noise, additive route | at most 40 uV rms | 34.9 (cold) to 45.4 (slow) uV rms, missed at slow and fast | all four | .noise estimate, core extracted | noise |
-| in-band noise, reference route, static-equivalent | at most 150 uV rms | 124.4 (cold) to 155.6 (slow) uV rms, missed at slow | all four | .noise estimate, core extracted | noise |
-| in-band input-referred noise (stretch) | at most 25 uV rms | 129 (cold) to 162 (slow) uV rms, not met | all four | .noise estimate, core extracted | noise |
-| area, amp, cmfb, sabnet (bounding boxes) | reported | 117,670, 15,133 and 67,391 um2, 200,194 um2 in all | | layout | signoff/core.toml |
-| SNDR, -6 dBFS, worst corner | at least 62 dB | not built | | model | |
+Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty HOME), signoff/alsbiq.toml and signoff/core.toml.
 
-The DAC's noise fix (doc/failures/dac-flicker-noise.rst) cut the two noise routes from 77.7 and 286.7 uV at typ to 38.8 and 133.0 uV: the bias generator now sources 20 uA straight into the DAC's tail diode, and the constant sources are long, uncascoded and on a gate of their own, brought up by a kick device. It also brought bias_start at slow from 291.2 to 283.6 ns and held it at every crossing. Both noise rows are still missed at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead; three attempts are recorded. The DAC's switch drivers fall through 0.6 um devices, since with 0.4 um the delay moved 5.7 ps with overdrive at one crossing (doc/failures/dac-edge-spread-crossing.rst). Every transistor row keeps at least 10 % margin at the four corners except bias start-up (5.5 % at slow) and the DAC start-up, whose project row already holds 10 % to release. The noise figures are estimates from .noise of the loop filter, the DAC and the bias with the decision held, since ngspice has no periodic noise analysis, and they are split by route from ngspice's per-device shares (benches/measure.py). The sine figure is one 2048-cycle estimate with 20 bins in band and moves by several dB with any change of the bitstream: on one netlist, ngspice's two matrix solvers gave 62.6 and 66.5 dB (doc/failures/extraction-finger-count.rst). Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+| figure | limit | least | typ | greatest | source | bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| SNDR, -6 dBFS tone near 100 kHz, 500 kHz band, 16384 cycles | at least 62 dB | 63.08 (cold) | 64.80 | 67.41 (fast) | model on simulated blocks, core extracted | model |
+| the same, stretch | at least 68 dB | 63.08 (cold) | 64.80 | 67.41 (fast) | model | model |
+| 200-cycle bitstream mean, model against transistors, -0.5, 0, +0.5 FS | at most 0.02 FS | 0 (typ) | 0 | 0.01 (cold) | model and transistors, core extracted | agree |
+| SNDR on transistors, -6 dBFS tone near 100 kHz, 2048 cycles (typ only) | at least 58 dB | | 65.63 dB (typ) | | transistors, core extracted | sine |
+| amplifier unity-gain frequency, loaded | at least 75 MHz | 85.73 (slow) | 129.5 | 129.5 (typ) | core extracted | amp_ac |
+| amplifier loop phase margin | at least 45 deg | 53.58 (cold) | 60.83 | 80.47 (fast) | core extracted | amp_stb |
+| common-mode loop phase margin | at least 45 deg | 71.52 (cold) | 87.62 | 110.0 (slow) | core extracted | cmfb_stb |
+| bias loop phase margin | at least 45 deg | 60.66 (cold) | 65.12 | 70.68 (slow) | schematic, core extracted as load | bias_stb |
+| bias start-up to 1 % | at most 300 ns | 189.4 (fast) | 211.9 | 283.6 (slow) | schematic, core extracted as load | bias_start |
+| DAC tail start-up to 1 % from bias enable (project row) | at most 396 ns | 204.7 (typ) | 204.7 | 329.0 (cold) | schematic, core extracted as load | dac_start |
+| clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.008 (fast) | 1.217 | 1.941 (cold) | schematic | loop_delay |
+| change of that delay from 1 to 100 mV overdrive (project row) | at most 5 ps | 0.11 (fast) | 0.27 | 0.45 (cold) | schematic | loop_delay |
+| power-down release to valid, -0.5, 0, +0.5 FS | at most 1 us | 0.626 (typ) | 0.626 | 0.626 (typ) | transistors, core extracted | wake |
+| 100-cycle bitstream mean error after valid, -0.5, 0, +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0.02 (cold) | transistors, core extracted | wake |
+| the same under mismatch, 6 samples at typ, -0.5 and +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0 (typ) | transistors, core extracted | wake |
+| supply power, converting (typ only) | at most 3.0 mW | | 1.556 mW (typ) | | transistors, core extracted | power |
+| power-down analog supply current, clock running (fast only) | at most 3 uA | | 1.268 uA (fast) | | transistors, core extracted | powerdown |
+| in-band noise, additive route (project row) | at most 40 uV rms | 34.89 (cold) | 38.84 | 45.41 (slow) | .noise estimate, core extracted | noise |
+| in-band noise, reference route, static-equivalent (project row) | at most 150 uV rms | 124.4 (cold) | 133.0 | 155.6 (slow) | .noise estimate, core extracted | noise |
+| in-band input-referred noise, stretch | at most 25 uV rms | 129.2 (cold) | 138.6 | 162.1 (slow) | .noise estimate, core extracted | noise |
+| sequencer self-checking bench failures | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
+| sequencer outputs unknown after reset | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
+| sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 3.974 ns (typ) | | routed layout | flow |
+| sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.1375 ns (typ) | | routed layout | flow |
+| sequencer detailed-route violations | 0 | | 0 (typ) | | routed layout | flow |
+| area, amplifier (bounding box) | reported | | 117,672 um2 | | layout | extraction |
+| area, common-mode feedback (bounding box) | reported | | 15,133 um2 | | layout | extraction |
+| area, network (bounding box) | reported | | 67,391 um2 | | layout | extraction |
+
+The loop model (doc/model.rst) integrates the state equations of the biquad, the amplifier's fitted response, the summing node, the NRZ DAC and ELD DAC and the one-bit quantizer exactly between switching instants. Its bench ``model`` first simulates the blocks at the same corner (doc/block_parameters.rst): the network's resistors and capacitors, the loaded amplifier fitted to four poles and two zeros, the summing pole, the DAC current, the ELD step, the clock-to-DAC delay at 1, 10 and 100 mV of overdrive, the comparator's polarity and offset, and the input-referred .noise spectra of both routes from 10 Hz to 25 MHz. Additive noise enters at the input and reference noise as a relative error of the DAC current, each a seeded sequence shaped to its spectrum. The comparator's noise is an estimate, because ngspice has no periodic noise analysis: .noise of the StrongARM's tail and input pair held at their mid-integration level, referred to the input and weighted by the integration window (58 ps at fast to 188 ps at cold), which leaves out the cross-coupled pairs, the latch and kT/C. The row sndr reads one -6 dBFS tone near 100 kHz over 16384 cycles with a fixed seed.
+
+The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). With its noise turned off and the block parameters of that CI run at typ, the model gives 66.4 dB on the transistor sine's own record (2048 cycles, bin 4, peak swing 0.345 V), against 65.6 dB and 0.325 V on transistors (the sine bench), so the transistors read 0.8 dB lower. A 2048-cycle estimate has 20 bins in band: the same model gave 68.6 dB on that record with a delay read 15 ps differently, and the transistor figure moved from 60.7 to 66.5 dB for one circuit under small numerical changes (doc/failures/extraction-finger-count.rst). On its own 16384-cycle record the noiseless model gives 66.4 dB at typ.
+
+`make sweep` records the model's SNDR against f_u/fs and input amplitude at typ and at cold, the model's worst corner (doc/sweep.rst). Against f_u/fs it stays within about 1 dB of 64.5 dB (typ) and 63.5 dB (cold) from 0.7 to 1.5 and falls to 60 dB at 0.5. Against amplitude it peaks near 66 dB at -3 dBFS, and at 0 dBFS the loop overloads. The model has no output clipping, so its swing there (3.7 V) is not the circuit's. The model was run at all sixteen crossings of the ranges, including best-case passives with slow transistors and the longest delay (doc/crossings.rst).
+
+The sequencer's self-checking bench compares every output with a reference model of the schedule on every cycle of 10,000 fixed-seed random cycles of pd, rst_n and clock stops, and the reset test counts the outputs left unknown after reset in Icarus. The flow (rtl/flow) places and routes it on a 120 by 120 um die and times it with one Liberty corner loaded at a time. Its setup slack is that of the 5 ns bound on the asynchronous clears from pd and rst_n; paths clocked by clk keep about 15 ns.
+
+The noise rows are estimates from .noise of the loop filter, the DAC and the bias with the decision held, split by route from ngspice's per-device shares (benches/measure.py). Both are missed at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead, and stand in signoff/pending with three recorded attempts. Every transistor row keeps at least 10 % margin at the four corners except bias start-up (5.5 % at slow) and the DAC start-up, whose project row already holds 10 % to release. The planted faults and the rows that catch them are listed in doc/faults.rst. Rows that are not met stand with their reasons in signoff/pending, which CI prints.
 
 ![Spectrum of the bitstream](doc/spectrum.png)
 
 ![Wake-up](doc/wake.png)
 
+![Input-referred noise](doc/noise.png)
+
+![Model SNDR against f_u/fs](doc/sweep_fu.png)
+
+![Model SNDR against amplitude](doc/sweep_amplitude.png)
+
 ![Drawn core: amp (top), cmfb, sabnet](doc/layout.png)
 
-The plots are made by `make plots` (doc/plots.py and doc/layout_plot.py) from the sine run at typ and the wake run at typ and +0.5 FS of the run named above, and from build/gds. The sine figure was 62.9 dB on the schematic before the amplifier grew and was drawn.
+`make plots` makes the spectrum, wake-up and noise plots (doc/plots.py) from the sine run at typ, the wake run at typ and +0.5 FS and the model bench's parameter file at typ of a `signoff run`, and the layout plot (doc/layout_plot.py) from build/gds. `make sweep` makes the two sweep plots.
 
 ## Ports
 
@@ -94,19 +117,20 @@ python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py). `make sequencer-sim` runs the sequencer's directed bench and then rtl/sequencer_bench.sh, the bench `sequencer`: a self-checking bench that compares every output with a reference model of the schedule under fixed-seed random pd, rst_n and clock stops, and a reset test that counts outputs left unknown. `make flow` runs rtl/flow/run.sh, the bench `flow`, which takes the sequencer through the kit's OpenROAD flow into build/flow at 50 MHz with the slow and fast Liberty corners and a 5 % derate, and prints the worst slacks and the detailed-route violations.
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py). `make sequencer-sim` runs the sequencer's directed bench and then rtl/sequencer_bench.sh, the bench `sequencer`: a self-checking bench that compares every output with a reference model of the schedule under fixed-seed random pd, rst_n and clock stops, and a reset test that counts outputs left unknown. The bench `model` simulates the blocks at its corner and runs the loop model on them (benches/model_bench.py), and the bench `agree` runs the whole macro for 200 cycles after valid at -0.5, 0 and +0.5 FS and the model on the same corner's blocks (benches/agree.py). `make sweep` runs the model bench at typ and cold and the model's sweeps of SNDR against f_u/fs and amplitude (doc/sweep.rst), outside CI. `make flow` runs rtl/flow/run.sh, the bench `flow`, which takes the sequencer through the kit's OpenROAD flow into build/flow at 50 MHz with the slow and fast Liberty corners and a 5 % derate, and prints the worst slacks and the detailed-route violations.
 
 ## Repository
 
 | folder | contents |
 | --- | --- |
 | cells | one leaf block a file, and the top level alsbiq |
-| benches | one ngspice deck a row, the measurement code and its post-processing |
+| benches | one ngspice deck a row, the model's block simulations (benches/model) and the measurement code and its post-processing |
 | rtl | the sequencer, its d_cosim wrapper, its Icarus benches, and in rtl/flow its OpenROAD flow (configuration, SDC and timing report) |
+| model | the loop model (doc/model.rst) and its sweeps |
 | layout | the script that draws the amplifier, its common-mode feedback and the network from the kit's PCells |
 | signoff | the configuration, the copy of the locked limits, the pending list |
-| tests | pytest tests of the measurement code and the flow's report reader; tests/cases holds their inputs and the planted layout and logic faults |
-| doc | design review, loop coefficients, the drawn core, crossings of the ranges, mismatch, design failure notes, the datasheet plots and their generators |
+| tests | pytest tests of the measurement code, the loop model, the block-parameter reader and the flow's report reader; tests/cases holds their inputs and the planted faults |
+| doc | design review, loop coefficients, the loop model and its block parameters, the drawn core, crossings of the ranges, mismatch, planted faults, design failure notes, the datasheet plots and their generators |
 
 ## Simulation time
 
@@ -114,4 +138,4 @@ The whole-macro decks run about 270 transistors with the sequencer in co-simulat
 
 A wake run costs about 0.95 s a clock cycle against the sine's 0.70 s, because the start-up of every bias node forces short time steps. The 4 s a cycle seen in the first landing's CI came from running its 24 wake and mismatch runs at once on 8 cores. The sine bench has a 90-minute limit. With Magic's finger-by-finger extraction of the drawn amplifier (about 750 transistors) the sine run at typ had not finished after 48 minutes, so the models configuration simulates the extraction with each transistor's fingers merged (doc/layout.rst).
 
-CI on the commit that recorded the low-noise DAC's figures (a clean clone, `.ci/run` with an empty HOME) took 2116 s (35.3 min) on 8 cores and passed: SIGNOFF OPEN alsbiq with only pending rows open, SIGNOFF PASS core. Its longest runs were the sine at 29.2 min, then loop_delay at 2.0 min and the wake runs at up to 1.9 min each. The grounding of the extraction's smallest coupling capacitors took the sine run from 43.9 min in CI to about 23 min at reltol 1e-3; reltol 5e-4 put back about a quarter (doc/failures/extraction-finger-count.rst).
+CI on commit 8a8d279 (a clean clone, `.ci/run` with an empty HOME) took 5523 s (92 min) on 8 cores and passed: SIGNOFF OPEN alsbiq with only the two pending noise rows open and all three planted faults caught, SIGNOFF PASS core, 312.5 core-minutes of simulation. That is over the 60 minutes aimed at. signoff starts the benches in the order of the locked rows, so the sine started after 18 minutes, beside the four agreement runs (23.9 to 25.4 min each), and took 66.3 min against 29.2 min in the previous landing's CI, where it ran with lighter company; the faults (7.4 min) run after it.
