@@ -274,8 +274,8 @@ def sampled_loop_filter(params, frequency, overdrive=None):
 
     step = np.zeros(size + 4)
     step[size + DAC] = step[size + ELD] = 1.0
-    before = expm(period.matrix * delay)
-    after = expm(period.matrix * (PERIOD - delay))
+    before = period.propagator(delay)
+    after = period.propagator(PERIOD - delay)
     transition = after[:size, :size] @ before[:size, :size]
     held = after[:size, :size] @ (before[:size] @ step)
     switched = after[:size] @ step
