@@ -9,7 +9,7 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl layout extract sequencer-sim flow sim pytest signoff test plots crossings mismatch sweep clean
+.PHONY: all rtl layout extract sequencer-sim flow sim pytest signoff test plots crossings mismatch sweep sine-long clean
 
 all: rtl layout
 
@@ -94,6 +94,13 @@ mismatch: rtl layout extract
 	signoff sim signoff/alsbiq.toml wake --corner typ --at vin=-0.5,0.5 --samples 30 -j $(JOBS) \
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/wake/spec/values.csv wake_mean_mismatch
+
+# the whole macro on transistors at slow on a 4096-cycle record (about 70 min on one core), and
+# the loop model's figures at the same corner, for the datasheet's transistor SNDR; outside CI
+sine-long: rtl layout extract
+	mkdir -p build/sine-long
+	signoff sim benches/long.toml sine_long model --corner slow -j 2 --out build/sine-long/runs 2>&1 \
+	  | tee build/sine-long/runs.txt
 
 # the loop model's SNDR against f_u/fs and input amplitude on the block parameters of typ and cold,
 # outside CI

@@ -55,5 +55,10 @@ setplot noise2
 let total = inoise_total * 1e6
 echo "vin_uvrms = $&total"
 print all > noise_devices.txt
+* the same from 10 to 25 MHz, where the reference route's density folds into the band through
+* the bitstream; a second noise command writes the plots noise3 and noise4
+noise v(op,on) vdiff dec 200 10meg 25meg 1
+setplot noise4
+print all > noise_devices_hf.txt
 .endc
 .end

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 
@@ -90,6 +91,14 @@ def noise(arguments):
     routes = measure.noise_routes(values)
     for route in ("additive", "reference"):
         print(f"{route}_uvrms = {routes.get(route, 0.0) * 1e6:.2f}")
+    if arguments.high:
+        low, high = arguments.high_band
+        values = measure.read_noise_contributions(run_folder_file(arguments.high))
+        routes = measure.noise_routes(values)
+        if "reference" not in routes:
+            raise measure.MeasureError(f"{arguments.high}: no device of the reference route")
+        # the route's power over the band, spread evenly: its root-mean-square density
+        print(f"reference_hf_nv = {routes['reference'] / math.sqrt(high - low) * 1e9:.2f}")
 
 
 def main(argv=None):
@@ -128,6 +137,8 @@ def main(argv=None):
 
     command = commands.add_parser("noise", help="in-band noise of each route from the device shares")
     command.add_argument("file")
+    command.add_argument("--high", help="the device shares of a second band, for the reference density")
+    command.add_argument("--high-band", type=float, nargs=2, default=(10e6, 25e6))
     command.set_defaults(run=noise)
 
     arguments = parser.parse_args(argv)

@@ -516,14 +516,12 @@ Each block's shortest bench and the wake-up at -0.5 and +0.5 FS were run once ou
 
 The bias generator misses its 300 ns row at ss, 1.08 V, 125 C with best-case passives (309.8 ns) and at ff, 1.32 V, 125 C with worst-case passives (303.8 ns). The DAC's tail reaches 1 % in 401.8 ns at the locked slow corner against the 396 ns that keep 10 % margin to release, and within it at every crossing. The wake-up still converts at every crossing, with a mean error of at most 0.02 FS. The two noise routes miss their budgets everywhere (doc/failures/dac-flicker-noise.rst). Each miss stands in signoff/pending with its figure.
 
-Loop model
-----------
+Loop model, three tones, and the reference density near fs/2
+------------------------------------------------------------
 
-The model bench (``model``) was run at the sixteen crossings with `signoff sim benches/crossings.toml model --corner (the sixteen) -j 3` on the commit that lets the block simulations recover from a warned operating point, fit five poles and three zeros where four and two miss, warm the delay deck up at 250 mV and read the DAC current's last half-way crossing (doc/block_parameters.rst). Each figure is one -6 dBFS tone near 100 kHz over 16384 cycles with a fixed seed, on the blocks simulated at that crossing. The delay is the worst edge at 1 mV of overdrive in the block deck, whose comparator sees the amplifier's own output common mode, so it reads lower than loop_delay at 0.5 V.
+The model bench (``model``) and the noise bench (``noise``) were run at the four corners and the sixteen crossings with `signoff sim benches/crossings.toml model noise --corner typ,slow,cold,fast,(the sixteen) -j 6` on the commit that gives the model three tones and clock jitter. Each tone figure is one -6 dBFS tone over the same 16384 cycles after 256 settling cycles, with its own fixed seed (1, 2 and 3 for the tones near 100, 200 and 400 kHz), with the noise of both routes from .noise up to fs/2, the comparator's noise and 5 ps rms of white jitter on every clock edge. model.sndr_db is the worst of the three, the specification's row, and model.sndr_mean_db their mean, the project's row. The delay is the worst edge at 1 mV of overdrive in the block deck. noise.reference_hf_nv is the reference route's static-equivalent input-referred density averaged from 10 to 25 MHz, from a second .noise analysis in the noise deck.
 
-The row sndr is missed at one crossing, ff, 1.32 V, -40 C, wcs, with 61.90 dB (62.70 dB without noise). Every worst-case-passive crossing at -40 C and 1.32 V lies within about 1.5 dB of the row, and scaling the ELD step by 0.6 or 0.8 in the model left the worst of three tones over the sixteen crossings at 62.0 and 61.4 dB, against 61.8 dB as built. The miss stands in signoff/pending as sndr-crossing.
-
-The crossing of best-case passives with slow transistors and the longest measured delay is ss, 1.08 V, 125 C, bcs (1.746 ns), where the model gives 66.67 dB, and ss, 1.08 V, -40 C, bcs (1.690 ns) gives 66.47 dB. With the measured delays, under 1.8 ns everywhere, the best-case passives are not the loop's worst case. The model's largest differential swing is 0.551 V, at ss, 1.08 V, -40 C, bcs.
+At the four corners every row is met; cold is the least, at 63.18 dB worst and 63.92 dB mean:
 
 .. list-table::
    :header-rows: 1
@@ -531,108 +529,276 @@ The crossing of best-case passives with slow transistors and the longest measure
    * - Crossing
      - amplifier f_u (MHz)
      - delay at 1 mV (ns)
-     - model.sndr_db
+     - tone near 100 kHz (dB)
+     - near 200 kHz (dB)
+     - near 400 kHz (dB)
+     - model.sndr_db (worst)
+     - model.sndr_mean_db
      - model.sndr_noiseless_db
      - model.swing_peak_v
+     - noise.reference_hf_nv
    * - Limit
      - 
      - 
+     - 
+     - 
+     - 
      - at least 62
+     - at least 63
      - 
      - 
+     - at most 50
+   * - typ
+     - 129.52
+     - 1.1468
+     - 65.02
+     - 64.64
+     - 64.68
+     - 64.64
+     - 64.78
+     - 64.97
+     - 0.3464
+     - 33.95
+   * - slow
+     - 85.75
+     - 1.7702
+     - 65.39
+     - 64.38
+     - 64.44
+     - 64.38
+     - 64.74
+     - 65.91
+     - 0.2489
+     - 31.39
+   * - cold
+     - 126.74
+     - 1.7133
+     - 64.08
+     - 64.5
+     - 63.18
+     - 63.18
+     - 63.92
+     - 65.19
+     - 0.261
+     - 40.41
+   * - fast
+     - 113.27
+     - 0.9756
+     - 66.8
+     - 66.27
+     - 66.46
+     - 66.27
+     - 66.51
+     - 68.89
+     - 0.4479
+     - 28.82
+
+At the crossings the worst tone stays at or above 62.76 dB (ss, 1.32 V, -40 C, wcs), and the mean misses the project's 63 dB at that one crossing, with 62.93 dB; it stands in signoff/pending as sndr-crossing. The crossings with worst-case passives at -40 C give 62.7 to 63.9 dB even without noise: at worst-case passives the network's RC products are about 1.2 times typical, so the loop runs at a smaller internal swing (0.25 to 0.27 V peak against 0.45 to 0.54 V with best-case passives), and the tones differ among themselves by up to 1.3 dB. Two retunings were tried in the model on the block parameters of this run (doc/failures/sndr-crossing-retune.rst), and neither lifted the least figure over the crossings.
+
+The crossing of best-case passives with slow transistors and the longest measured delay is ss, 1.08 V, 125 C, bcs (1.746 ns), with 66.25 dB worst and 66.78 dB mean; ss, 1.08 V, -40 C, bcs (1.690 ns) gives 65.42 and 66.22 dB. With the measured delays, under 1.8 ns everywhere, best-case passives are not the loop's worst case. The model's largest differential swing is 0.544 V, at ss, 1.08 V, -40 C, bcs.
+
+The reference density near fs/2 lies between 27.5 and 40.6 nV per root hertz at every corner and crossing, against 50; it is highest at -40 C with worst-case passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - amplifier f_u (MHz)
+     - delay at 1 mV (ns)
+     - tone near 100 kHz (dB)
+     - near 200 kHz (dB)
+     - near 400 kHz (dB)
+     - model.sndr_db (worst)
+     - model.sndr_mean_db
+     - model.sndr_noiseless_db
+     - model.swing_peak_v
+     - noise.reference_hf_nv
+   * - Limit
+     - 
+     - 
+     - 
+     - 
+     - 
+     - at least 62
+     - at least 63
+     - 
+     - 
+     - at most 50
    * - ss, 1.08 V, -40 C, wcs
      - 126.74
      - 1.7133
-     - 63.08
+     - 64.08
+     - 64.5
+     - 63.18
+     - 63.18
+     - 63.92
      - 65.19
-     - 0.2570
+     - 0.261
+     - 40.41
    * - ss, 1.08 V, -40 C, bcs
      - 157.19
      - 1.6896
-     - 66.47
+     - 66.56
+     - 66.68
+     - 65.42
+     - 65.42
+     - 66.22
      - 66.94
-     - 0.5513
+     - 0.5439
+     - 33.92
    * - ss, 1.08 V, 125 C, wcs
      - 85.75
      - 1.7702
-     - 64.90
+     - 65.39
+     - 64.38
+     - 64.44
+     - 64.38
+     - 64.74
      - 65.91
-     - 0.2432
+     - 0.2489
+     - 31.39
    * - ss, 1.08 V, 125 C, bcs
      - 104.29
      - 1.7458
-     - 66.67
-     - 69.83
-     - 0.4788
+     - 66.4
+     - 67.7
+     - 66.25
+     - 66.25
+     - 66.78
+     - 68.59
+     - 0.4951
+     - 27.53
    * - ss, 1.32 V, -40 C, wcs
      - 135.39
      - 1.1847
-     - 63.33
+     - 63.22
+     - 62.76
+     - 62.8
+     - 62.76
+     - 62.93
      - 62.67
-     - 0.2688
+     - 0.2659
+     - 40.45
    * - ss, 1.32 V, -40 C, bcs
      - 168.09
      - 1.1704
-     - 66.33
+     - 65.14
+     - 64.66
+     - 65.57
+     - 64.66
+     - 65.12
      - 66.24
-     - 0.5076
+     - 0.5062
+     - 36.81
    * - ss, 1.32 V, 125 C, wcs
      - 88.79
      - 1.3185
-     - 63.62
+     - 62.82
+     - 63.63
+     - 63.51
+     - 62.82
+     - 63.32
      - 64.28
-     - 0.2451
+     - 0.2506
+     - 32.35
    * - ss, 1.32 V, 125 C, bcs
      - 108.05
      - 1.3025
-     - 66.86
+     - 65.76
+     - 66.1
+     - 66.23
+     - 65.76
+     - 66.03
      - 67.52
-     - 0.4553
+     - 0.4802
+     - 28.6
    * - ff, 1.08 V, -40 C, wcs
      - 136.88
      - 1.0673
-     - 63.84
+     - 63.28
+     - 63.94
+     - 63.74
+     - 63.28
+     - 63.66
      - 63.88
-     - 0.2679
+     - 0.2696
+     - 38.22
    * - ff, 1.08 V, -40 C, bcs
      - 169.46
      - 1.0539
-     - 65.65
-     - 67.79
-     - 0.4996
+     - 65.86
+     - 65.99
+     - 64.15
+     - 64.15
+     - 65.33
+     - 66.94
+     - 0.5036
+     - 34.42
    * - ff, 1.08 V, 125 C, wcs
      - 90.28
      - 1.2445
-     - 65.10
+     - 64.55
+     - 63.52
+     - 65.18
+     - 63.52
+     - 64.42
      - 64.24
-     - 0.2511
+     - 0.2542
+     - 31.94
    * - ff, 1.08 V, 125 C, bcs
      - 109.53
      - 1.2311
-     - 66.16
+     - 66.48
+     - 65.22
+     - 66.75
+     - 65.22
+     - 66.15
      - 69.03
-     - 0.4633
+     - 0.4575
+     - 28.16
    * - ff, 1.32 V, -40 C, wcs
      - 143.54
      - 0.7937
-     - 61.90, missed
-     - 62.70
-     - 0.2722
+     - 63.71
+     - 62.96
+     - 64.23
+     - 62.96
+     - 63.63
+     - 62.7
+     - 0.2729
+     - 40.62
    * - ff, 1.32 V, -40 C, bcs
      - 177.66
      - 0.7847
-     - 65.63
+     - 65.96
+     - 64.7
+     - 66.21
+     - 64.7
+     - 65.62
      - 66.11
-     - 0.4930
+     - 0.4997
+     - 36.97
    * - ff, 1.32 V, 125 C, wcs
      - 93.21
      - 0.9856
-     - 63.80
-     - 65.41
-     - 0.2546
+     - 63.77
+     - 63.26
+     - 63.93
+     - 63.26
+     - 63.65
+     - 64.6
+     - 0.2558
+     - 32.49
    * - ff, 1.32 V, 125 C, bcs
      - 113.27
      - 0.9756
-     - 67.41
+     - 66.8
+     - 66.27
+     - 66.46
+     - 66.27
+     - 66.51
      - 68.89
-     - 0.4424
+     - 0.4479
+     - 28.82
+
+The earlier model run at the sixteen crossings (one tone near 100 kHz, no jitter, on the commit that lets the block simulations recover from a warned operating point) gave 61.90 dB at ff, 1.32 V, -40 C, wcs, where the worst of the three tones now reads 62.96 dB: with one tone a figure moves by up to about a decibel with the choice of tone and seed.

@@ -86,10 +86,22 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - With XSPICE devices present every whole-macro run takes its smallest time steps.
      - low
      - As the CI-time case above.
-     - The recorded comparison in the README.
+     - The recorded comparison in doc/simulation_time.rst.
    * - The virtual-ground common mode dips to about -0.15 V at bias start, as the amplifier's outputs fall through C1 and C2 and Rcm restores the common mode only with (R1 || Rcm)(C1 + C2).
      - low
      - None required. The wake rows pass.
      - The figure ``wake.vg_cm_release_v`` printed at release.
+   * - The reference budget held a level but not the spectrum shape it rested on: a relative error of the DAC current multiplies the bitstream, whose power lies near fs/2, so the reference density near fs/2 folds into the band, and the same 155.6 uV white to fs/2 would give 62.2 dB where the measured shape gives 63.5 dB (finding 20).
+     - high
+     - A second reference budget, at most 50 nV per root hertz static-equivalent averaged from 10 to 25 MHz, beside the 150 uV in band, and the loop model with both routes' .noise spectra up to fs/2.
+     - The project row ``noise_reference_hf`` (the noise deck's second .noise analysis, 10 to 25 MHz, at every corner; 27.5 to 40.6 nV at the corners and crossings, doc/crossings.rst), and the model bench, whose reference noise follows the same deck's spectrum up to 25 MHz (doc/block_parameters.rst).
+   * - The loop's worst case is a crossing, best-case passives with slow transistors and a long delay, where a behavioural loop with 3 ns of delay falls to about 62.6 dB with noise and jitter (finding 27).
+     - medium
+     - The model runs at that crossing with the measured delay and must keep 62 dB; the coefficients are retuned if it does not.
+     - The model at the sixteen crossings in doc/crossings.rst: 66.25 dB worst and 66.78 dB mean of three tones at ss, 1.08 V, 125 C, bcs (1.746 ns). The least figures are at worst-case passives and -40 C (62.76 dB worst, 62.93 dB mean at ss, 1.32 V, -40 C, wcs; the mean is pending as sndr-crossing), where two retunings tried in the model did not help (doc/failures/sndr-crossing-retune.rst).
+   * - A model row on one unnamed tone passes or fails on the choice of tone and seed, since tones at one corner differ by 0.3 to 0.9 dB (finding 34).
+     - medium
+     - The model runs three -6 dBFS tones near 100, 200 and 400 kHz with fixed seeds (1, 2, 3), one 16384-cycle record and 5 ps rms of clock jitter; ``model.sndr_db`` is the worst tone and ``model.sndr_mean_db`` their mean.
+     - The specification's row ``sndr`` on the worst tone and the project row ``sndr_mean`` at 63 dB, at every corner, and the pytest cases that the worst is taken whatever the order of the tones (tests/test_model_bench.py).
 
 Lesser findings were folded into the plan without a row of their own: the bias pass device is PMOS because an NMOS one does not fit at 1.08 V and -40 C, the bias amplifier's pair is long-channel PMOS in weak inversion, the comparator's input pair is chosen for a common mode near 0.5 V, R_b noise reaching the output through the mirror is counted in the noise budget, and the 0.02 FS step of a 100-bit mean is counted in the mean-error budget.

@@ -185,8 +185,9 @@ class Period:
     def before_switch(self, vector, delay):
         return self.propagator(delay) @ vector
 
-    def after_switch(self, vector, delay):
-        return self.propagator(PERIOD - delay) @ vector
+    def after_switch(self, vector, delay, length=PERIOD):
+        """From the switching instant to the next edge, length after this cycle's edge."""
+        return self.propagator(length - delay) @ vector
 
 
 def input_samples(vin, cycles):
@@ -201,8 +202,12 @@ def input_samples(vin, cycles):
     return samples[:cycles + 1]
 
 
-def simulate(params, vin, cycles, noise=True, seed=1):
-    """Decisions of the loop from the reset state for vin (V) sampled at each clock edge and ramped between."""
+def simulate(params, vin, cycles, noise=True, seed=1, edges=None):
+    """Decisions of the loop from the reset state for vin (V) sampled at each clock edge and ramped between.
+
+    edges holds each clock edge's offset (s) from its nominal time, cycles + 1 of them; None for a
+    clean clock. The comparator decides and the DAC switches a delay after each actual edge.
+    """
     period = Period(params)
     switching = Switching(params)
     size = period.equations.size
@@ -210,6 +215,12 @@ def simulate(params, vin, cycles, noise=True, seed=1):
     summing = period.equations.summing
 
     vin = input_samples(vin, cycles)
+    if edges is None:
+        edges = np.zeros(cycles + 1)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < cycles + 1:
+        raise ModelError(f"edges holds {edges.size} offsets for {cycles} cycles")
+    lengths = PERIOD + np.diff(edges[:cycles + 1])
     if noise:
         additive, reference_error, comparator_noise = loop_noise(params, cycles, seed)
         vin = vin + additive
@@ -227,9 +238,10 @@ def simulate(params, vin, cycles, noise=True, seed=1):
         decision = params.polarity * (1 if overdrive + comparator_noise[cycle] >= 0 else -1)
         decisions[cycle] = decision
         delay = switching(abs(overdrive))
+        length = lengths[cycle]
 
         vector[size + VIN] = vin[cycle]
-        vector[size + 3] = (vin[cycle + 1] - vin[cycle]) / PERIOD
+        vector[size + 3] = (vin[cycle + 1] - vin[cycle]) / length
         vector[size + DAC] = level
         vector[size + ELD] = previous
         vector = period.before_switch(vector, delay)
@@ -238,7 +250,7 @@ def simulate(params, vin, cycles, noise=True, seed=1):
         level = decision * (1 + reference_error[cycle])
         vector[size + DAC] = level
         vector[size + ELD] = decision
-        vector = period.after_switch(vector, delay)
+        vector = period.after_switch(vector, delay, length)
         previous = decision
         peak = max(peak, switched, abs(output @ vector[:size]))
 

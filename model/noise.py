@@ -1,6 +1,6 @@
 import numpy as np
 
-from .params import SAMPLE_RATE
+from .params import CLOCK_JITTER_S, SAMPLE_RATE
 
 BAND = 500e3
 
@@ -27,10 +27,19 @@ def shaped_sequence(table_frequency, table_density, count, rng, sample_rate=SAMP
     return np.fft.irfft(white * gain, count)
 
 
+def streams(seed):
+    """Four independent generators from one seed: additive, reference, comparator and clock."""
+    return [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
+
+
+def clock_edges(cycles, seed, jitter_rms=CLOCK_JITTER_S):
+    """Offset (s) of each of cycles + 1 clock edges from its nominal time, white from edge to edge."""
+    return jitter_rms * streams(seed)[3].standard_normal(cycles + 1)
+
+
 def loop_noise(params, cycles, seed):
     """Additive input noise (V), relative DAC current error and comparator noise (V), one value a cycle."""
-    additive_stream, reference_stream, comparator_stream = (
-        np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(3))
+    additive_stream, reference_stream, comparator_stream, _ = streams(seed)
     frequency = params.noise_frequency_hz
 
     additive = shaped_sequence(frequency, params.additive_v2_hz, cycles + 1, additive_stream)

@@ -5,6 +5,9 @@ import math
 PERIOD = 20e-9
 SAMPLE_RATE = 1 / PERIOD
 
+# the clock pin's jitter, rms, the most the ports table allows; each edge moves on its own
+CLOCK_JITTER_S = 5e-12
+
 
 class ModelError(Exception):
     pass

@@ -213,3 +213,56 @@ def test_missing_or_broken_file_fails(tmp_path):
     broken.write_text('{"corner": "typ", ')
     with pytest.raises(model.ModelError):
         model.load(str(broken))
+
+
+def test_clock_jitter_is_seeded_and_sized():
+    edges = noise.clock_edges(20000, seed=4)
+    assert edges.size == 20001
+    assert edges.std() == pytest.approx(5e-12, rel=0.03)
+    assert np.array_equal(edges, noise.clock_edges(20000, seed=4))
+    # the clock's generator is its own: the other three streams do not move with it
+    assert not np.array_equal(edges, noise.clock_edges(20000, seed=5))
+
+
+def test_clean_edges_change_nothing(typical):
+    clean = model.simulate(typical, 0.1, 400, noise=False).decisions
+    zero = model.simulate(typical, 0.1, 400, noise=False, edges=np.zeros(401)).decisions
+    assert np.array_equal(clean, zero)
+
+
+def test_large_jitter_lowers_the_sndr(typical):
+    # 200 ps rms on every edge, 1 % of the period, moves the charge of each DAC transition by
+    # about 1.4 % of a period's; in band that is an error near -46 dB of a -6 dBFS tone
+    cycles = 4096
+    bin_ = model.figures.odd_bin(cycles)
+    clean = model.tone(typical, -6, bin_, cycles, noise=True, seed=1, jitter_rms=0.0).sndr_db
+    jittered = model.tone(typical, -6, bin_, cycles, noise=True, seed=1, jitter_rms=200e-12).sndr_db
+    assert jittered < 50 < clean
+
+
+def test_short_edge_list_fails(typical):
+    with pytest.raises(model.ModelError):
+        model.simulate(typical, 0.1, 100, noise=False, edges=np.zeros(50))
+
+
+def test_three_tones_near_100_200_and_400_khz():
+    frequencies = [bin_ * SAMPLE_RATE / model.figures.RECORD_CYCLES
+                   for bin_ in (model.figures.odd_bin(model.figures.RECORD_CYCLES, frequency)
+                                for frequency in model.figures.TONES_HZ)]
+    assert frequencies == pytest.approx([100e3, 200e3, 400e3], rel=0.01)
+    assert len(set(model.figures.TONE_SEEDS)) == 3
+
+
+@pytest.mark.parametrize("figures", [[63.1, 64.5, 66.0], [66.0, 64.5, 63.1], [64.5, 63.1, 66.0]])
+def test_worst_and_mean_in_any_order(figures):
+    worst, mean = model.worst_and_mean(figures)
+    assert worst == 63.1
+    assert mean == pytest.approx(64.5333, abs=1e-4)
+
+
+def test_worst_and_mean_refuse_nothing_or_nan():
+    with pytest.raises(model.ModelError):
+        model.worst_and_mean([])
+    with pytest.raises(model.ModelError):
+        model.worst_and_mean([63.0, float("nan")])
+    assert model.worst_and_mean([63.0, -math.inf])[0] == -math.inf

@@ -75,3 +75,20 @@ def test_an_extraction_resistor_falls_in_its_cell_route():
               "inoise_total_r.xamp.rfloat0_thermal": 1e-6}
     assert measure.device_totals(values) == {"xamp": 1e-6}
     assert measure.noise_routes(values) == {"additive": pytest.approx(1e-6)}
+
+
+def test_post_prints_the_reference_density_near_fs_over_2(monkeypatch, capsys):
+    # the known file read as the second band too: 33.17 uV over 10 to 25 MHz
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert post.main(["noise", "noise_devices.txt", "--high", "noise_devices.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["reference_hf_nv"]) == pytest.approx(33.17e-6 / math.sqrt(15e6) * 1e9, abs=0.01)
+
+
+def test_a_second_band_without_the_reference_route_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "noise_devices.txt").write_text(open(KNOWN).read())
+    (tmp_path / "noise_devices_hf.txt").write_text(
+        "inoise_total = 2.0000000000e-05\ninoise_total_n.xsabnet.xr1p.nr1 = 2.0000000000e-05\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise", "noise_devices.txt", "--high", "noise_devices_hf.txt"]) != 0
+    assert "reference_hf_nv" not in capsys.readouterr().out

@@ -56,9 +56,9 @@ Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty H
 | area, common-mode feedback (bounding box) | reported | | 15,133 um2 | | layout | extraction |
 | area, network (bounding box) | reported | | 67,391 um2 | | layout | extraction |
 
-The loop model (doc/model.rst) integrates the state equations of the biquad, the amplifier's fitted response, the summing node, the NRZ DAC and ELD DAC and the one-bit quantizer exactly between switching instants. Its bench ``model`` first simulates the blocks at the same corner (doc/block_parameters.rst): the network's resistors and capacitors, the loaded amplifier fitted to four poles and two zeros, the summing pole, the DAC current, the ELD step, the clock-to-DAC delay at 1, 10 and 100 mV of overdrive, the comparator's polarity and offset, and the input-referred .noise spectra of both routes from 10 Hz to 25 MHz. Additive noise enters at the input and reference noise as a relative error of the DAC current, each a seeded sequence shaped to its spectrum. The comparator's noise is an estimate, because ngspice has no periodic noise analysis: .noise of the StrongARM's tail and input pair held at their mid-integration level, referred to the input and weighted by the integration window (58 ps at fast to 188 ps at cold), which leaves out the cross-coupled pairs, the latch and kT/C. The row sndr reads one -6 dBFS tone near 100 kHz over 16384 cycles with a fixed seed.
+The loop model (doc/model.rst) integrates the state equations of the biquad, the amplifier's fitted response, the summing node, the NRZ DAC and ELD DAC and the one-bit quantizer exactly between switching instants. Its bench ``model`` first simulates the blocks at the same corner (doc/block_parameters.rst): the network's resistors and capacitors, the loaded amplifier fitted to four poles and two zeros, the summing pole, the DAC current, the ELD step, the clock-to-DAC delay at 1, 10 and 100 mV of overdrive, the comparator's polarity and offset, and the input-referred .noise spectra of both routes from 10 Hz to 25 MHz. Additive noise enters at the input and reference noise as a relative error of the DAC current, each a seeded sequence shaped to its spectrum up to fs/2, and every clock edge moves by 5 ps rms of white jitter. The comparator's noise is an estimate, because ngspice has no periodic noise analysis: .noise of the StrongARM's tail and input pair held at their mid-integration level, referred to the input and weighted by the integration window (58 ps at fast to 188 ps at cold), which leaves out the cross-coupled pairs, the latch and kT/C. The bench runs three -6 dBFS tones near 100, 200 and 400 kHz on one 16384-cycle record, each with its own fixed seed: the specification's row sndr reads the worst of the three and the project's row sndr_mean their mean, because tones at one corner differ by up to about 1.3 dB.
 
-The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). With its noise turned off and the block parameters of that CI run at typ, the model gives 66.4 dB on the transistor sine's own record (2048 cycles, bin 4, peak swing 0.345 V), against 65.6 dB and 0.325 V on transistors (the sine bench), so the transistors read 0.8 dB lower. A 2048-cycle estimate has 20 bins in band: the same model gave 68.6 dB on that record with a delay read 15 ps differently, and the transistor figure moved from 60.7 to 66.5 dB for one circuit under small numerical changes (doc/failures/extraction-finger-count.rst). On its own 16384-cycle record the noiseless model gives 66.4 dB at typ.
+The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). The datasheet's transistor SNDR comes from `make sine-long`, the whole macro at slow on a 4096-cycle record (40 bins in band), beside the noiseless model on the same record and tone; the 2048-cycle sine bench in CI has 20 bins in band, and for one circuit it moved from 60.7 to 66.5 dB under small numerical changes (doc/failures/extraction-finger-count.rst). SINE_LONG_PARAGRAPH
 
 `make sweep` records the model's SNDR against f_u/fs and input amplitude at typ and at cold, the model's worst corner (doc/sweep.rst). Against f_u/fs it stays within about 1 dB of 64.5 dB (typ) and 63.5 dB (cold) from 0.7 to 1.5 and falls to 60 dB at 0.5. Against amplitude it peaks near 66 dB at -3 dBFS, and at 0 dBFS the loop overloads. The model has no output clipping, so its swing there (3.7 V) is not the circuit's. The model was run at all sixteen crossings of the ranges, including best-case passives with slow transistors and the longest delay (doc/crossings.rst).
 
@@ -117,7 +117,7 @@ python3 -m pip install -r requirements.txt && make sim BENCH=sine CORNER=typ
 make test
 ```
 
-The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py). `make sequencer-sim` runs the sequencer's directed bench and then rtl/sequencer_bench.sh, the bench `sequencer`: a self-checking bench that compares every output with a reference model of the schedule under fixed-seed random pd, rst_n and clock stops, and a reset test that counts outputs left unknown. The bench `model` simulates the blocks at its corner and runs the loop model on them (benches/model_bench.py), and the bench `agree` runs the whole macro for 200 cycles after valid at -0.5, 0 and +0.5 FS and the model on the same corner's blocks (benches/agree.py). `make sweep` runs the model bench at typ and cold and the model's sweeps of SNDR against f_u/fs and amplitude (doc/sweep.rst), outside CI. `make flow` runs rtl/flow/run.sh, the bench `flow`, which takes the sequencer through the kit's OpenROAD flow into build/flow at 50 MHz with the slow and fast Liberty corners and a 5 % derate, and prints the worst slacks and the detailed-route violations.
+The first command compiles the sequencer for co-simulation and runs the whole macro on a -6 dBFS tone at the typical corner. The second runs the sequencer's Icarus bench, the Python tests and `signoff run` on each configuration in signoff/. `make sim BENCH=NAME CORNER=CORNER` runs any one bench at one corner, and `make crossings` runs each block's shortest bench and the wake-up at -0.5 and +0.5 FS at all sixteen combinations of ss and ff, 1.08 and 1.32 V, -40 and 125 C, and worst-case and best-case passives (results in doc/crossings.rst). `make test` also runs signoff/core.toml beside it: the configuration of the drawn core (the amplifier, its common-mode feedback and the network), with the kit's DRC, LVS, capacitance extraction, the row core_ac on the drawn cells alone, and a planted layout fault that LVS must catch. `make layout` draws the core into build/gds with KLayout from layout/core.py (doc/layout.rst), and every `signoff` command that needs the layouts runs it first. After each configuration CI prints the run time of every simulation, longest first (benches/runtimes.py). `make sequencer-sim` runs the sequencer's directed bench and then rtl/sequencer_bench.sh, the bench `sequencer`: a self-checking bench that compares every output with a reference model of the schedule under fixed-seed random pd, rst_n and clock stops, and a reset test that counts outputs left unknown. The bench `model` simulates the blocks at its corner and runs the loop model on them (benches/model_bench.py), and the bench `agree` runs the whole macro for 200 cycles after valid at -0.5, 0 and +0.5 FS and the model on the same corner's blocks (benches/agree.py). `make sweep` runs the model bench at typ and cold and the model's sweeps of SNDR against f_u/fs and amplitude (doc/sweep.rst), outside CI, and `make sine-long` runs the whole macro at slow on a 4096-cycle record beside the model bench at the same corner (benches/long.toml). `make flow` runs rtl/flow/run.sh, the bench `flow`, which takes the sequencer through the kit's OpenROAD flow into build/flow at 50 MHz with the slow and fast Liberty corners and a 5 % derate, and prints the worst slacks and the detailed-route violations.
 
 ## Repository
 
@@ -134,8 +134,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-The whole-macro decks run about 270 transistors with the sequencer in co-simulation. ngspice drops trtol to 1 whenever XSPICE devices are present, so the whole-macro decks set `xtrtol` before the transient (7 in the runs quoted in this paragraph, 5 and reltol 5e-4 now, doc/failures/wake-timestep-too-small.rst). At typ, side by side on two cores, the wake runs at -0.5 and +0.5 FS gave the same figures with and without it (valid at 0.626 us, mean error 0, common mode at release 0.3942 V) and took 2.3 against 3.4 min each (`signoff sim signoff/alsbiq.toml wake --corner typ --at vin=0.5,-0.5`, netlists of the first landing). The sine run at typ with it gave 65.65 dB and a peak swing of 0.322 V in 24.5 min, against 65.94 dB and 0.336 V without it in the first landing's CI. The two bitstreams differ bit by bit, and the 0.3 dB lies within the spread of a 2048-point SNDR estimate.
+CI_TIME_PARAGRAPH
 
-A wake run costs about 0.95 s a clock cycle against the sine's 0.70 s, because the start-up of every bias node forces short time steps. The 4 s a cycle seen in the first landing's CI came from running its 24 wake and mismatch runs at once on 8 cores. The sine bench has a 90-minute limit. With Magic's finger-by-finger extraction of the drawn amplifier (about 750 transistors) the sine run at typ had not finished after 48 minutes, so the models configuration simulates the extraction with each transistor's fingers merged (doc/layout.rst).
-
-CI on commit 8a8d279 (a clean clone, `.ci/run` with an empty HOME) took 5523 s (92 min) on 8 cores and passed: SIGNOFF OPEN alsbiq with only the two pending noise rows open and all three planted faults caught, SIGNOFF PASS core, 312.5 core-minutes of simulation. That is over the 60 minutes aimed at. signoff starts the benches in the order of the locked rows, so the sine started after 18 minutes, beside the four agreement runs (23.9 to 25.4 min each), and took 66.3 min against 29.2 min in the previous landing's CI, where it ran with lighter company; the faults (7.4 min) run after it.
+Outside CI: `make crossings` (each block's shortest bench, the model and the wake-up at the sixteen crossings), `make mismatch` (thirty samples of the wake-up at two inputs), `make sweep` (the model at typ and cold and its two sweeps), `make sine-long` (the whole macro at slow on 4096 cycles on one core, SINE_LONG_TIME) and `make flow` (the sequencer's OpenROAD flow). The history of these times and of the solver settings is in doc/simulation_time.rst.
