@@ -27,8 +27,9 @@ Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty H
 
 | figure | limit | least | typ | greatest | source | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| SNDR, -6 dBFS tone near 100 kHz, 500 kHz band, 16384 cycles | at least 62 dB | 63.08 (cold) | 64.80 | 67.41 (fast) | model on simulated blocks, core extracted | model |
-| the same, stretch | at least 68 dB | 63.08 (cold) | 64.80 | 67.41 (fast) | model | model |
+| SNDR, worst of three -6 dBFS tones near 100, 200 and 400 kHz, 500 kHz band, 16384 cycles, 5 ps rms clock jitter | at least 62 dB | 63.18 (cold) | 64.64 | 66.27 (fast) | model on simulated blocks, core extracted | model |
+| the same, mean of the three tones (project row) | at least 63 dB | 63.92 (cold) | 64.78 | 66.51 (fast) | model on simulated blocks, core extracted | model |
+| the same, worst tone, stretch | at least 68 dB | 63.18 (cold) | 64.64 | 66.27 (fast) | model | model |
 | 200-cycle bitstream mean, model against transistors, -0.5, 0, +0.5 FS | at most 0.02 FS | 0 (typ) | 0 | 0.01 (cold) | model and transistors, core extracted | agree |
 | SNDR on transistors, -6 dBFS tone near 100 kHz, 2048 cycles (typ only) | at least 58 dB | | 65.63 dB (typ) | | transistors, core extracted | sine |
 | amplifier unity-gain frequency, loaded | at least 75 MHz | 85.73 (slow) | 129.5 | 129.5 (typ) | core extracted | amp_ac |
@@ -46,6 +47,7 @@ Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty H
 | power-down analog supply current, clock running (fast only) | at most 3 uA | | 1.268 uA (fast) | | transistors, core extracted | powerdown |
 | in-band noise, additive route (project row) | at most 40 uV rms | 34.89 (cold) | 38.84 | 45.41 (slow) | .noise estimate, core extracted | noise |
 | in-band noise, reference route, static-equivalent (project row) | at most 150 uV rms | 124.4 (cold) | 133.0 | 155.6 (slow) | .noise estimate, core extracted | noise |
+| reference route's density, static-equivalent, averaged from 10 to 25 MHz (project row) | at most 50 nV/rtHz | 28.82 (fast) | 33.95 | 40.41 (cold) | .noise estimate, core extracted | noise |
 | in-band input-referred noise, stretch | at most 25 uV rms | 129.2 (cold) | 138.6 | 162.1 (slow) | .noise estimate, core extracted | noise |
 | sequencer self-checking bench failures | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
@@ -58,7 +60,9 @@ Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty H
 
 The loop model (doc/model.rst) integrates the state equations of the biquad, the amplifier's fitted response, the summing node, the NRZ DAC and ELD DAC and the one-bit quantizer exactly between switching instants. Its bench ``model`` first simulates the blocks at the same corner (doc/block_parameters.rst): the network's resistors and capacitors, the loaded amplifier fitted to four poles and two zeros, the summing pole, the DAC current, the ELD step, the clock-to-DAC delay at 1, 10 and 100 mV of overdrive, the comparator's polarity and offset, and the input-referred .noise spectra of both routes from 10 Hz to 25 MHz. Additive noise enters at the input and reference noise as a relative error of the DAC current, each a seeded sequence shaped to its spectrum up to fs/2, and every clock edge moves by 5 ps rms of white jitter. The comparator's noise is an estimate, because ngspice has no periodic noise analysis: .noise of the StrongARM's tail and input pair held at their mid-integration level, referred to the input and weighted by the integration window (58 ps at fast to 188 ps at cold), which leaves out the cross-coupled pairs, the latch and kT/C. The bench runs three -6 dBFS tones near 100, 200 and 400 kHz on one 16384-cycle record, each with its own fixed seed: the specification's row sndr reads the worst of the three and the project's row sndr_mean their mean, because tones at one corner differ by up to about 1.3 dB.
 
-The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). The datasheet's transistor SNDR comes from `make sine-long`, the whole macro at slow on a 4096-cycle record (40 bins in band), beside the noiseless model on the same record and tone; the 2048-cycle sine bench in CI has 20 bins in band, and for one circuit it moved from 60.7 to 66.5 dB under small numerical changes (doc/failures/extraction-finger-count.rst). SINE_LONG_PARAGRAPH
+The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). The datasheet's transistor SNDR comes from `make sine-long`, the whole macro at slow on a 4096-cycle record (40 bins in band), beside the noiseless model on the same record and tone; the 2048-cycle sine bench in CI has 20 bins in band, and for one circuit it moved from 60.7 to 66.5 dB under small numerical changes (doc/failures/extraction-finger-count.rst).
+
+The long sine at slow gives 63.52 dB on transistors (4096 cycles, 97.66 kHz, peak swing 0.254 V), where the noiseless model prints 67.03 dB on the same record and tone. The model itself moves from 61.3 to 67.6 dB on that record with 1 % of amplitude or the tone's phase, so the two agree within the spread of a one-tone estimate. The transistors also show a third harmonic at -74 dB that the linear model leaves out (doc/sine_long.rst).
 
 `make sweep` records the model's SNDR against f_u/fs and input amplitude at typ and at cold, the model's worst corner (doc/sweep.rst). Against f_u/fs it stays within about 1 dB of 64.5 dB (typ) and 63.5 dB (cold) from 0.7 to 1.5 and falls to 60 dB at 0.5. Against amplitude it peaks near 66 dB at -3 dBFS, and at 0 dBFS the loop overloads. The model has no output clipping, so its swing there (3.7 V) is not the circuit's. The model was run at all sixteen crossings of the ranges, including best-case passives with slow transistors and the longest delay (doc/crossings.rst).
 
@@ -134,6 +138,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-CI_TIME_PARAGRAPH
+`.ci/run` prints its wall time and, after each configuration, the run time of every simulation, longest first (benches/runtimes.py). The longest are the 2048-cycle sine at typ (about 27 min alone on one core, doc/simulation_time.rst), the four agreement runs (three whole-macro transients of 242 cycles each) and the 24 wake-ups (about 2 min each).
 
-Outside CI: `make crossings` (each block's shortest bench, the model and the wake-up at the sixteen crossings), `make mismatch` (thirty samples of the wake-up at two inputs), `make sweep` (the model at typ and cold and its two sweeps), `make sine-long` (the whole macro at slow on 4096 cycles on one core, SINE_LONG_TIME) and `make flow` (the sequencer's OpenROAD flow). The history of these times and of the solver settings is in doc/simulation_time.rst.
+Outside CI: `make crossings` (each block's shortest bench, the model and the wake-up at the sixteen crossings), `make mismatch` (thirty samples of the wake-up at two inputs), `make sweep` (the model at typ and cold and its two sweeps), `make sine-long` (the whole macro at slow on 4096 cycles on one core, 56 min in the recorded run) and `make flow` (the sequencer's OpenROAD flow). The history of these times and of the solver settings is in doc/simulation_time.rst.
