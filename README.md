@@ -23,7 +23,7 @@ A StrongARM comparator with an SR latch decides on the rising clock edge. Its de
 
 The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png), and every figure that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged and the smallest coupling capacitors grounded). The bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The sequencer is synthesised, placed and routed by the kit's OpenROAD flow. The table gives the least, the typical and the greatest value over the four corners, and the source column says whether a figure comes from the loop model, the transistors with the core extracted, or the layout.
 
-Figures from the CI run of commit 8a8d279 (`.ci/run` from a clean clone, empty HOME), signoff/alsbiq.toml and signoff/core.toml.
+Figures from the CI run of commit e203545 (`.ci/run` from a clean clone, empty HOME), signoff/alsbiq.toml and signoff/core.toml.
 
 | figure | limit | least | typ | greatest | source | bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -138,6 +138,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-`.ci/run` prints its wall time and, after each configuration, the run time of every simulation, longest first (benches/runtimes.py). The longest are the 2048-cycle sine at typ (about 27 min alone on one core, doc/simulation_time.rst), the four agreement runs (three whole-macro transients of 242 cycles each) and the 24 wake-ups (about 2 min each).
+CI on commit e203545 (a clean clone, `.ci/run` with an empty HOME, 8 cores) took 2789 s (46.5 min) and passed (SIGNOFF OPEN alsbiq with only the two pending noise rows open, SIGNOFF PASS core), with 145.1 core-minutes of simulation. The longest runs were the 2048-cycle sine at typ (33.3 min, started 8 min into CI), the four agreement runs (11.0 to 11.9 min each), and the 24 wake-ups and the four loop_delay runs (1.8 to 2.2 min each); the planted faults took 5.0 min after the sine. `.ci/run` prints its wall time and, after each configuration, the run time of every simulation, longest first (benches/runtimes.py).
 
 Outside CI: `make crossings` (each block's shortest bench, the model and the wake-up at the sixteen crossings), `make mismatch` (thirty samples of the wake-up at two inputs), `make sweep` (the model at typ and cold and its two sweeps), `make sine-long` (the whole macro at slow on 4096 cycles on one core, 56 min in the recorded run) and `make flow` (the sequencer's OpenROAD flow). The history of these times and of the solver settings is in doc/simulation_time.rst.
