@@ -95,7 +95,8 @@ mismatch: rtl layout extract
 	  --out build/mismatch/wake 2>&1 | tee build/mismatch/wake.txt
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/wake/spec/values.csv wake_mean_mismatch
 
-# the whole macro on transistors at slow on a 4096-cycle record (about 70 min on one core), and
+# the whole macro on transistors at slow on a 4096-cycle record (56 min on one core in the run of
+# doc/sine_long.rst), and
 # the loop model's figures at the same corner, for the datasheet's transistor SNDR; outside CI
 sine-long: rtl layout extract
 	mkdir -p build/sine-long
