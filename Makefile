@@ -78,7 +78,7 @@ test: sequencer-sim pytest signoff
 
 # each block's shortest bench and the wake-up at every crossing of the ranges, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.._1[03][28]_.*\)"/\1/p' benches/crossings.toml | tr '\n' ',' | sed 's/,$$//')
-CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise model
+CROSSING_BENCHES := amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise saturation fullscale model
 JOBS ?= 8
 
 crossings: rtl layout extract

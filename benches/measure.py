@@ -150,10 +150,13 @@ def sndr(bits, sample_rate, band, signal_frequency):
     return 10 * math.log10(signal / noise)
 
 
-# noise routes, first match wins; every device of the noise deck must fall in one
+# a device whose noise reaches the output through the dac's steered current (the bias generator,
+# its amplifier, the dac's reference, tail and all that sets their current) is on the reference
+# route. the dac's constant pmos sources add their noise at the virtual grounds whatever the
+# decision, so they are additive with the rest of the loop. the first matching pattern wins, and
+# every pattern must take at least one device of a print
 NOISE_ROUTES = [
     ("additive", "xdac.xp[pn][0-9]"),
-    ("additive", "xdac.x[pc][cn][0-9]"),
     ("reference", "xdac.*"),
     ("reference", "xbias.*"),
     ("reference", "xbiasamp.*"),
@@ -171,6 +174,9 @@ NOISE_ROUTES = [
     ("additive", "rin[pn]"),
     ("bench", "r[a-z]*"),
 ]
+
+# the tie resistors exist only where the netlist holds the cell's extraction
+EXTRACTION_TIES = {"xsabnet": "sabnet", "xamp": "amp", "xcmfb": "cmfb"}
 
 TOTAL = "inoise_total"
 
@@ -211,13 +217,42 @@ def device_instance(key):
     return ".".join(words[1:-1]) if len(words) > 2 else key
 
 
-def noise_route(instance, routes=NOISE_ROUTES):
+def route_entry(instance, routes=NOISE_ROUTES):
+    """The route and pattern of the first entry of a table that matches an instance."""
     import fnmatch
 
-    route = next((group for group, pattern in routes if fnmatch.fnmatchcase(instance, pattern)), None)
-    if route is None:
+    entry = next(((group, pattern) for group, pattern in routes
+                  if fnmatch.fnmatchcase(instance, pattern)), None)
+    if entry is None:
         raise MeasureError(f"device {instance} is in no noise route")
-    return route
+    return entry
+
+
+def noise_route(instance, routes=NOISE_ROUTES):
+    return route_entry(instance, routes)[0]
+
+
+def extracted_cells(netlist):
+    """Cells whose extraction a netlist holds, from the line '* CELL, extracted ...' above each."""
+    return set(re.findall(r"(?m)^\* (\S+), extracted\b", "\n".join(read_lines(netlist))))
+
+
+def required_patterns(netlist, routes=NOISE_ROUTES):
+    """The patterns of a table that a print of this netlist must match, less the ties of cells
+    that it holds as schematics."""
+    extracted = extracted_cells(netlist)
+    return [pattern for _, pattern in routes
+            if pattern not in EXTRACTION_TIES or EXTRACTION_TIES[pattern] in extracted]
+
+
+def check_patterns(instances, routes=NOISE_ROUTES, required=None):
+    """Fail on a required pattern that is the first match of no instance, as a stale or shadowed
+    entry is. Without a list, every pattern of the table is required."""
+    taken = {route_entry(instance, routes)[1] for instance in instances}
+    required = [pattern for _, pattern in routes] if required is None else required
+    for pattern in required:
+        if pattern not in taken:
+            raise MeasureError(f"the noise route pattern {pattern} matches no device")
 
 
 def device_totals(values):
@@ -230,17 +265,100 @@ def device_totals(values):
     return totals
 
 
-def noise_routes(values, routes=NOISE_ROUTES, tolerance=0.02):
-    """Root-sum-square noise of each route; fails on a device in no route or totals that disagree."""
+def noise_routes(values, routes=NOISE_ROUTES, tolerance=0.02, required=None):
+    """Root-sum-square noise of each route; fails on a device in no route, a required pattern
+    that matches no device or totals that disagree."""
+    totals = device_totals(values)
     sums = {}
-    for instance, value in device_totals(values).items():
+    for instance, value in totals.items():
         route = noise_route(instance, routes)
         sums[route] = sums.get(route, 0.0) + value ** 2
+    check_patterns(totals, routes, required)
 
     total = values[TOTAL]
     if total <= 0 or abs(math.sqrt(sum(sums.values())) / total - 1) > tolerance:
         raise MeasureError("the devices do not add up to the total noise")
     return {route: math.sqrt(power) for route, power in sums.items()}
+
+
+def read_saturation(path):
+    """Each device's drain-source and saturation voltage, lines 'device vds vdss' from an echo."""
+    margins = {}
+    for number, line in enumerate(read_lines(path), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            device, vds, vdss = fields[0], float(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number}: not a line 'device vds vdss'") from None
+        if not (math.isfinite(vds) and math.isfinite(vdss)):
+            raise MeasureError(f"{path}:{number}: not a finite voltage")
+        if device in margins:
+            raise MeasureError(f"{path}:{number}: {device} listed twice")
+        # the kit's inner device of an instance xcell.xdevice is n.xcell.xdevice.nsg13_lv_...
+        parts = device.split(".")
+        name = ".".join(parts[1:-1]) if len(parts) > 2 and parts[0] == "n" else device
+        margins[name] = (vds, vdss)
+    if not margins:
+        raise MeasureError(f"{path}: no device listed")
+    return margins
+
+
+def read_fullscale(path):
+    """R1 in ohms, vref, and the DAC current of each (level, decision) from lines 'r1 volts amps',
+    'vref volts' and 'level decision i_xp i_xn'; both decisions are required at every level."""
+    resistance = reference = None
+    currents = {}
+    for number, line in enumerate(read_lines(path), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "r1" and len(fields) == 3:
+                volts, amps = float(fields[1]), float(fields[2])
+                values = [volts, amps]
+            elif fields[0] == "vref" and len(fields) == 2:
+                values = [float(fields[1])]
+            elif len(fields) == 4 and fields[1] in ("high", "low"):
+                values = [float(fields[0]), float(fields[2]), float(fields[3])]
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a line 'r1 volts amps', 'vref volts' "
+                               "or 'level decision i_xp i_xn'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+
+        if fields[0] == "r1":
+            if resistance is not None:
+                raise MeasureError(f"{path}:{number}: r1 given twice")
+            if volts <= 0 or amps <= 0:
+                raise MeasureError(f"{path}:{number}: r1 needs a positive voltage and current")
+            resistance = volts / amps
+        elif fields[0] == "vref":
+            if reference is not None:
+                raise MeasureError(f"{path}:{number}: vref given twice")
+            if values[0] <= 0:
+                raise MeasureError(f"{path}:{number}: vref is not positive")
+            reference = values[0]
+        else:
+            level, current_xp, current_xn = values
+            key = (round(level, 6), fields[1])
+            if key in currents:
+                raise MeasureError(f"{path}:{number}: level {level:g} V, decision {fields[1]} given twice")
+            # the steered tail leaves the side the decision selects, so that side's source gives current
+            currents[key] = current_xn - current_xp if fields[1] == "high" else current_xp - current_xn
+
+    if resistance is None or reference is None:
+        raise MeasureError(f"{path}: no {'r1' if resistance is None else 'vref'} line")
+    if not currents:
+        raise MeasureError(f"{path}: no state listed")
+    for level, decision in currents:
+        other = "low" if decision == "high" else "high"
+        if (level, other) not in currents:
+            raise MeasureError(f"{path}: level {level:g} V has no decision {other}")
+    return resistance, reference, currents
 
 
 SPECTRUM = "onoise_"
@@ -257,12 +375,14 @@ def read_vector_names(path):
     return names
 
 
-def noise_route_spectra(spectra, output_total, input_total, routes=NOISE_ROUTES, tolerance=0.02):
+def noise_route_spectra(spectra, output_total, input_total, routes=NOISE_ROUTES, tolerance=0.02,
+                        required=None):
     """Input-referred density of each route in V^2/Hz from each device's output density in V/rtHz.
 
     spectra maps the noise1 vector names of the device totals (onoise_ and the device key) to
     their densities. Each route is referred to the input by the gain onoise / inoise at every
-    frequency, and the devices must add up to the output total at every frequency."""
+    frequency, and the devices must add up to the output total at every frequency. Every
+    required pattern must match a device, as in noise_routes."""
     output_total = np.asarray(output_total, dtype=float)
     input_total = np.asarray(input_total, dtype=float)
     if np.any(input_total <= 0) or np.any(output_total <= 0):
@@ -278,6 +398,7 @@ def noise_route_spectra(spectra, output_total, input_total, routes=NOISE_ROUTES,
         sums[route] = sums.get(route, 0.0) + density ** 2
     if not sums:
         raise MeasureError("no device spectra")
+    check_patterns({device_instance(name[len(SPECTRUM):]) for name in spectra}, routes, required)
     added = np.sqrt(sum(sums.values()))
     if np.max(np.abs(added / output_total - 1)) > tolerance:
         raise MeasureError("the device spectra do not add up to the total at every frequency")
@@ -298,3 +419,38 @@ def band_rms(frequency, density, low, high):
     log_points = np.concatenate(([log_edges[0]], np.log(frequency[inside]), [log_edges[1]]))
     values = np.interp(log_points, np.log(frequency), density * frequency)
     return math.sqrt(float(np.trapezoid(values, log_points)))
+
+
+# ngspice carries on after most of these, so a log that holds one voids the run
+LOG_FAILURES = re.compile(r"(?i)\berror\b|timestep too small|transient op|matrix is singular|"
+                          r"no convergence|iteration limit|aborted|failed")
+STEPPING = re.compile(r"(?i)\b(gmin|source) stepping (failed|completed)")
+NEW_OPERATING_POINT = re.compile(r"(?i)starting (dynamic|spice3) gmin stepping")
+
+# a first newton iteration that converges prints no note, so the analysis output is the sign
+OPERATING_POINT_REACHED = re.compile(r"(?i)stepping completed|initial transient solution|"
+                                     r"no\. of data rows")
+
+
+def log_failure(text):
+    """First failure in an ngspice log, or None.
+
+    A singular matrix on the way to an operating point is only a warning, since ngspice goes on
+    to gmin and then source stepping. A stepping stage that failed is forgiven when a later stage
+    of the same operating point completed, and is the failure when none did."""
+    pending = None
+    # ngspice's progress output can run several notes into one line
+    for line in re.split(r"\n|(?=\b(?:Note|Warning|Error):)", text):
+        if pending and NEW_OPERATING_POINT.search(line):
+            return pending
+        stepping = STEPPING.search(line)
+        if stepping:
+            if stepping.group(2).lower() == "completed":
+                pending = None
+            elif pending is None:
+                pending = stepping.group(0)
+            continue
+        failure = LOG_FAILURES.search(line)
+        if failure:
+            return failure.group(0)
+    return pending

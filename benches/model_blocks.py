@@ -27,12 +27,6 @@ NOISE_BAND = 500e3
 NOISE_TOP = 25e6
 NOISE_AGREEMENT = 0.03
 
-# a log that holds one of these stops the extraction, since ngspice carries on after most of them
-LOG_FAILURES = re.compile(r"(?i)\berror\b|timestep too small|transient op|matrix is singular|"
-                          r"no convergence|iteration limit|aborted|failed")
-STEPPING = re.compile(r"(?i)\b(gmin|source) stepping (failed|completed)")
-NEW_OPERATING_POINT = re.compile(r"(?i)starting (dynamic|spice3) gmin stepping")
-
 
 # simulator
 
@@ -86,34 +80,10 @@ class Simulator:
         self.seconds[name] = self.seconds.get(name, 0.0) + time.monotonic() - start
         with open(self.path(name + ".log")) as log:
             text = log.read()
-        failure = log_failure(text)
+        failure = measure.log_failure(text)
         if result.returncode != 0 or failure:
             reason = failure or f"exit status {result.returncode}"
             raise MeasureError(f"{name}: ngspice reports '{reason}', see {name}.log")
-
-
-def log_failure(text):
-    """First failure in an ngspice log, or None.
-
-    A singular matrix on the way to an operating point is only a warning, since ngspice goes on
-    to gmin and then source stepping. A stepping stage that failed is forgiven when a later stage
-    of the same operating point completed, and is the failure when none did."""
-    pending = None
-    # ngspice's progress output can run several notes into one line
-    for line in re.split(r"\n|(?=\b(?:Note|Warning|Error):)", text):
-        if pending and NEW_OPERATING_POINT.search(line):
-            return pending
-        stepping = STEPPING.search(line)
-        if stepping:
-            if stepping.group(2).lower() == "completed":
-                pending = None
-            elif pending is None:
-                pending = stepping.group(0)
-            continue
-        failure = LOG_FAILURES.search(line)
-        if failure:
-            return failure.group(0)
-    return pending
 
 
 def read_values(path, names):
@@ -596,7 +566,8 @@ def noise_spectra(simulator, chunk=100):
         if not np.array_equal(data[:, 0], frequency):
             raise MeasureError(f"noise_devices_{index}.txt: frequencies differ from the total")
         spectra.update(zip(group, data[:, 1:].T))
-    routes = measure.noise_route_spectra(spectra, output_total, input_total)
+    required = measure.required_patterns(simulator.netlist)
+    routes = measure.noise_route_spectra(spectra, output_total, input_total, required=required)
     additive = routes.get("additive")
     reference = routes.get("reference")
     if additive is None or reference is None:
@@ -612,7 +583,8 @@ def noise_spectra(simulator, chunk=100):
         return np.append(density[keep], top)
 
     grid = np.append(frequency[keep], NOISE_TOP)
-    band = measure.noise_routes(measure.read_noise_contributions(simulator.path("noise_band.txt")))
+    band = measure.noise_routes(measure.read_noise_contributions(simulator.path("noise_band.txt")),
+                                required=required)
     for route, density in (("additive", additive), ("reference", reference)):
         spectrum = measure.band_rms(frequency, density, NOISE_LOW, NOISE_BAND)
         if abs(spectrum / band.get(route, math.nan) - 1) > NOISE_AGREEMENT:

@@ -33,7 +33,7 @@ csrv srvf 0 1
 vdiff vdp vcm dc 0.3 ac 1
 esp vsp vdp srvf 0 -0.5
 esn vsn vcm srvf 0 0.5
-vneg vsn_fs vsn dc 0.3
+vneg vsn vsn_fs dc 0.3
 rinp vsp vinp 50
 rinn vsn_fs vinn 50
 

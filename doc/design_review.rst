@@ -104,4 +104,53 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The model runs three -6 dBFS tones near 100, 200 and 400 kHz with fixed seeds (1, 2, 3), one 16384-cycle record and 5 ps rms of clock jitter; ``model.sndr_db`` is the worst tone and ``model.sndr_mean_db`` their mean.
      - The specification's row ``sndr`` on the worst tone and the project row ``sndr_mean`` at 63 dB, at every corner, and the pytest cases that the worst is taken whatever the order of the tones (tests/test_model_bench.py).
 
+   * - The bias amplifier runs out of its range at ss, 1.08 V, 125 C, with its sinks, output cascodes and loads out of saturation, so it neither forces vref across R_b with full gain nor divides down its own noise (finding 21).
+     - high
+     - A folded cascode whose sinks and cascodes run near weak inversion, whose loads carry no cascode, and whose sink gate hangs below its bias device's drain; the pass device and copies at W/L 6.4, which lifts their gate into the range (doc/failures/reference-chain-range.rst).
+     - The project row ``saturation`` (benches/saturation.sp), V_DS less V_DSAT of every device that sets or carries the DAC's current, at the four corners, and its column in doc/crossings.rst. The bias generator and the bias amplifier keep at least 59.5 mV at the twenty corners and crossings; the row stays pending on the DAC's own devices.
+   * - R_b's own noise is a floor of the 10 uA chain: 31 uV input-referred at 125 C for 40 kOhm, with the pass device and its copy about 40 uV each (finding 22).
+     - low
+     - None while the model's rows hold; the chain stays at 10 uA and R_b = 4 R1.
+     - Row ``noise_reference`` and the per-device tables of doc/failures/reference-chain-range.rst (R_b's four units 16.7 uV each at slow).
+   * - A tail-gate RC filter adds its own kT/C in band (finding 23).
+     - high, only with a filter
+     - Does not apply: the DAC has no filter on its tail gate.
+     - Nothing to cover; a design that adds the filter must add its kT/C line to the reference budget.
+   * - A bypass that opens on the edge that starts the steering dumps channel charge onto a filtered gate (finding 24).
+     - high, only with a filter
+     - Does not apply: there is no filter or bypass, and the tail runs at its operating point from bias_en with both switches on until dac_en.
+     - The wake rows at every corner.
+   * - A filtered gate holds its start error through the wake window (finding 25).
+     - high, only with a filter
+     - Does not apply: there is no filtered gate.
+     - Rows ``dac_start`` and ``wake_mean``.
+   * - A parking switch on a filtered gate leaks through the filter resistor at 125 C (finding 26).
+     - high at ff, 1.32 V, 125 C, only with a filter
+     - Does not apply: there is no filter resistor. The new power-down parks sit on low-impedance nodes of the chain and leak at most a part in 10^4 of the current they touch (doc/failures/powerdown-operating-point.rst).
+     - Row ``wake_mean`` at fast.
+   * - The drawn core is about ten times its capacitor area, in three long rows around one channel (finding 28).
+     - medium
+     - A compact floorplan once the specification stands; not drawn yet.
+     - The area rows of the README; the floorplan stands in signoff/pending as core-floorplan.
+   * - The virtual-ground common mode dips to -0.19 V at cold at bias start (finding 29).
+     - low
+     - None required: the wake rows pass, and at -40 C the junctions it forward-biases conduct nothing measurable.
+     - The wake bench's figure ``vg_cm_min_v``, the lowest common mode from the release of pd to valid, in the crossing table of doc/crossings.rst.
+   * - A pass device at low gm / I under a fixed cascode tap leaves the pass device or the cascode short of drain voltage (finding 30).
+     - high for the steered-current chain
+     - The steered-current chain is not used. The 10 uA chain's cascodes no longer sit on the fixed R_b tap, which left them 25 to 53 mV short at ff and 125 C: a diode and a fixed drop set their gate, so the copies keep their drains a saturation voltage and a margin below ps at every corner.
+     - Row ``saturation`` at the four corners and its crossing column.
+   * - The steered-current chain slows the bias start and its power does not fit the old line (finding 31).
+     - high for that chain
+     - Does not apply: the chain stays at 10 uA. The pass device's larger gate is met by a stronger kick and a pull on the cascode gates during start.
+     - Rows ``bias_start`` (project limit 270 ns) and ``bias_pm`` at every corner, and their crossing columns.
+   * - No row sees a 1 % full-scale error; a mirror at unequal drain voltages moves full scale (finding 32).
+     - medium
+     - The project row ``fullscale``: I_D R1 / (1.5 vref) - 1 with both virtual grounds held at 0.30, 0.35 and 0.40 V and the decision either way, at most 0.5 %.
+     - That row (benches/fullscale.sp) at the four corners and its crossing column. It misses by 1.4 to 5.4 % and stays pending with three recorded attempts (doc/failures/dac-drain-matched-reference.rst).
+   * - A degenerated tail delays the DAC start at the cold crossings (finding 33).
+     - medium, only for a degenerated tail
+     - Does not apply: the tail is not degenerated.
+     - Row ``dac_start`` and the wake rows at the sixteen crossings, and ``vg_cm_min_v``.
+
 Lesser findings were folded into the plan without a row of their own: the bias pass device is PMOS because an NMOS one does not fit at 1.08 V and -40 C, the bias amplifier's pair is long-channel PMOS in weak inversion, the comparator's input pair is chosen for a common mode near 0.5 V, R_b noise reaching the output through the mirror is counted in the noise budget, and the 0.02 FS step of a 100-bit mean is counted in the mean-error budget.

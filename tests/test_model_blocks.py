@@ -24,7 +24,7 @@ def log_text(name):
 
 @pytest.mark.parametrize("name", ["ngspice_recovered.log", "ngspice_recovered_by_source.log"])
 def test_recovered_operating_point_passes(name):
-    assert model_blocks.log_failure(log_text(name)) is None
+    assert measure.log_failure(log_text(name)) is None
 
 
 @pytest.mark.parametrize("name, reason", [
@@ -34,13 +34,13 @@ def test_recovered_operating_point_passes(name):
     ("ngspice_ac_aborted.log", "iteration limit"),
 ])
 def test_missing_operating_point_fails(name, reason):
-    assert model_blocks.log_failure(log_text(name)) == reason
+    assert measure.log_failure(log_text(name)) == reason
 
 
 def test_other_log_failures():
-    assert model_blocks.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
-    assert model_blocks.log_failure("Error: matrix is singular") == "Error"
-    assert model_blocks.log_failure("No. of Data Rows : 5\n") is None
+    assert measure.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
+    assert measure.log_failure("Error: matrix is singular") == "Error"
+    assert measure.log_failure("No. of Data Rows : 5\n") is None
 
 
 # amplifier fit
@@ -131,6 +131,11 @@ def test_route_spectra_of_known_devices():
         "onoise_rref": np.array([0.0, 1.0, 1.0, 0.0]) * 1e-6,
         "onoise_rclk": np.array([0.1, 0.1, 0.1, 0.1]) * 1e-6,
     }
+    # silent devices for the rest of the table's patterns
+    for name in ("n.xbiasamp.xmpa.nsg13_lv_pmos", "n.xcmfb.xmn1.nsg13_lv_nmos", "r.xsabnet.rfloat0",
+                 "r.xamp.rfloat0", "r.xcmfb.rfloat0", "n.xeld.xmp1.nsg13_lv_pmos",
+                 "n.xcomparator.xip.nsg13_lv_nmos", "rinp"):
+        spectra["onoise_" + name] = np.zeros(4)
     output = np.sqrt(sum(value ** 2 for value in spectra.values()))
     routes = measure.noise_route_spectra(spectra, output, output / gain)
 
@@ -144,8 +149,22 @@ def test_route_spectra_of_known_devices():
 
 def test_route_spectra_must_add_up():
     spectra = {"onoise_n.xamp.x0.nsg13_lv_pmos": np.array([1.0, 1.0]) * 1e-6}
-    with pytest.raises(MeasureError):
-        measure.noise_route_spectra(spectra, np.array([1.0, 1.1]) * 1e-6, np.array([1.0, 1.0]))
+    with pytest.raises(MeasureError, match="do not add up"):
+        measure.noise_route_spectra(spectra, np.array([1.0, 1.1]) * 1e-6, np.array([1.0, 1.0]),
+                                    required=["xamp.*"])
+
+
+def test_route_spectra_pattern_without_a_device_fails():
+    spectra = {"onoise_n.xamp.x0.nsg13_lv_pmos": np.array([1.0, 1.0]) * 1e-6,
+               "onoise_n.xdac.xt1.nsg13_lv_nmos": np.array([1.0, 1.0]) * 1e-6}
+    output = np.array([2.0, 2.0]) ** 0.5 * 1e-6
+    assert set(measure.noise_route_spectra(spectra, output, output,
+                                           required=["xdac.*", "xamp.*"])) == {"reference", "additive"}
+    with pytest.raises(MeasureError, match=r"pattern xbias\.\* matches no device"):
+        measure.noise_route_spectra(spectra, output, output,
+                                    required=["xdac.*", "xamp.*", "xbias.*"])
+    with pytest.raises(MeasureError, match=r"pattern xdac\.xp\[pn\]\[0-9\] matches no device"):
+        measure.noise_route_spectra(spectra, output, output)
 
 
 def test_route_spectra_device_in_no_route_fails():

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ import post
 
 PERIOD = 20e-9
 CLOCK_DELAY = 5.05e-9
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def figures(text):
@@ -125,3 +128,103 @@ def test_settle_command_fails_on_missing_garbled_and_small(tmp_path, monkeypatch
     time = np.arange(0, 1e-6, 1e-9)
     write(tmp_path / "small.txt", np.column_stack([time, np.where(time < 0.5e-6, 0.0, 4e-6)]))
     assert post.main(["settle", "small.txt", "--start", "0", "--least", "5e-6"]) == 1
+
+
+def fullscale_lines(text):
+    return [line for line in text.splitlines() if line.startswith("level ")]
+
+
+def test_fullscale_reports_the_worst_error(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert post.main(["fullscale", "fullscale_typ.txt"]) == 0
+    out = capsys.readouterr().out
+    assert len(fullscale_lines(out)) == 6
+    assert all("=" not in line for line in fullscale_lines(out))
+    # the largest error is negative, at 0.30 V, and is printed as its magnitude
+    assert figures(out.splitlines()[-1])["error_pct"] == pytest.approx(1.3224, abs=1e-3)
+
+
+def test_fullscale_fails_on_an_empty_field_or_a_transient_op(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert post.main(["fullscale", "fullscale_empty_field.txt"]) == 1
+    assert post.main(["fullscale", "absent.txt"]) == 1
+    assert post.main(["fullscale", "fullscale_typ.txt", "--log", "ngspice_transient_op.log"]) == 1
+    assert "error_pct" not in capsys.readouterr().out
+
+
+def test_wake_reports_the_lowest_common_mode_before_valid(tmp_path, monkeypatch, capsys):
+    table, valid_after = wake_waveforms(3)
+    time, common_mode = table[:, 0], table[:, 5]
+    release = 100e-9
+    # a dip to 0.21 V while waking, and lower levels before the release and after valid
+    common_mode -= np.clip(0.14 - np.abs(time - (release + 200e-9)) * 1e6, 0, None)
+    common_mode[time < release - 10e-9] = 0.05
+    common_mode[time > release + valid_after + 10e-9] = 0.1
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", "0.5", "--vdd", "1.2"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vg_cm_min_v"] == pytest.approx(0.21, abs=1e-4)
+    assert values["mean_fs"] == pytest.approx(0.5)
+
+
+def test_wake_common_mode_at_the_window_edge(tmp_path, monkeypatch, capsys):
+    # a level that falls through the whole wake-up is lowest where valid rises
+    table, valid_after = wake_waveforms(3)
+    time = table[:, 0]
+    table[:, 5] = 0.35 - 0.1 * time / time[-1]
+    write(tmp_path / "wake.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake", "wake.txt", "--clock-delay", str(CLOCK_DELAY),
+                      "--vin", "0.5", "--vdd", "1.2"]) == 0
+    expected = 0.35 - 0.1 * (100e-9 + valid_after) / time[-1]
+    assert figures(capsys.readouterr().out)["vg_cm_min_v"] == pytest.approx(expected, abs=1e-4)
+
+
+# operating point of a plain deck
+
+@pytest.mark.parametrize("name", ["ngspice_plain_true_gmin.log", "ngspice_plain_direct.log",
+                                  "ngspice_recovered.log", "ngspice_recovered_by_source.log"])
+def test_a_reached_operating_point_passes(name):
+    post.check_operating_point(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("ngspice_transient_op.log", "Transient op"),
+    ("ngspice_no_operating_point.log", "gmin stepping failed"),
+    ("ngspice_failed_then_later_op.log", "gmin stepping failed"),
+    ("ngspice_ac_aborted.log", "iteration limit"),
+    ("ngspice_no_analysis.log", "no sign that the operating point was reached"),
+])
+def test_a_failed_operating_point_fails(name, reason):
+    with pytest.raises(post.measure.MeasureError, match=reason):
+        post.check_operating_point(os.path.join(CASES, name))
+
+
+def test_log_option_fails_the_post(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 1e-6, 1e-9)
+    write(tmp_path / "settle.txt", np.column_stack([time, np.where(time < 0.5e-6, 0.0, 40e-6)]))
+    for name in ("ngspice_plain_true_gmin.log", "ngspice_transient_op.log"):
+        (tmp_path / name).write_text(open(os.path.join(CASES, name)).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settle = ["settle", "settle.txt", "--start", "0", "--least", "5e-6"]
+    assert post.main(settle + ["--log", "ngspice_plain_true_gmin.log"]) == 0
+    assert "settle_ns" in capsys.readouterr().out
+    assert post.main(settle + ["--log", "ngspice_transient_op.log"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "Transient op" in captured.err
+    assert post.main(settle + ["--log", "absent.log"]) == 1
+
+
+@pytest.mark.parametrize("command", [
+    ["pm", "loop.txt"], ["wake", "wake.txt", "--clock-delay", "5e-9"], ["sine", "sine.txt",
+     "--clock-delay", "5e-9", "--skip", "1", "--tone", "1e5"], ["noise", "noise.txt"],
+    ["saturation", "saturation.txt"]])
+def test_every_operating_point_post_takes_a_log(tmp_path, monkeypatch, capsys, command):
+    # the log is read first, so its failure is the one reported
+    (tmp_path / "run.log").write_text(open(os.path.join(CASES, "ngspice_transient_op.log")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(command + ["--log", "run.log"]) == 1
+    assert "Transient op" in capsys.readouterr().err
