@@ -25,10 +25,10 @@ xrb3 rb2 rb3 avss rppd w=2u l=77u ; twin of xrb1
 xrb4 rb3 avss avss rppd w=2u l=77u ; twin of xrb1
 
 * pmos cascode gate
-* the diode runs at a higher density than the copies, so the cascodes hold their drains a little
-* more than a saturation voltage below ps at every corner, whatever the dac diode's gate level
-xmpcd cdiode cdiode ps avdd sg13_lv_pmos w=30u l=5u ; density about 1.5 times that of xmp4, sets the copies' margin
-xrcd cdiode cascode avss rppd w=0.5u l=160u ; fixed drop below the diode
+* the diode runs in weak inversion like the cascodes, so their gate-source voltages track over the
+* corners, and the drop of xrcd holds the copies' drains a saturation voltage and a margin below ps
+xmpcd cdiode cdiode ps avdd sg13_lv_pmos w=30u l=5u ; weak inversion, a quarter of the copies' density
+xrcd cdiode cascode avss rppd w=0.5u l=160u ; about 80 kohm, 0.2 v at 2.5 ua
 xmncd cascode gaten ns avss sg13_lv_nmos w=2u l=4u ; a quarter of xmn1, 2.5 ua
 
 * nmos mirror
@@ -87,7 +87,7 @@ xmnc cascode enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the pmo
 * every node between off devices is parked, so the power-down operating point converges at cold
 xmnps ps enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the switched supply
 xmpns ns en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, parks the switched ground
-xmnx1 x1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its off leakage is a part in 10^4 of the reference current at ff, 125 c
+xmnx1 x1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the cascode source of xmp1
 xmnx2 x2 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnx1
 xmnx4 x4 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnx1
 xmnca ca1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the output cascode sources

@@ -35,9 +35,10 @@ xmla loadg loadg avdd avdd sg13_lv_pmos w=4u l=2u ; diode, strong inversion, lig
 xmlb out loadg avdd avdd sg13_lv_pmos w=4u l=2u ; equal to xmla
 
 * compensation
-* the pass-device gates are the dominant pole; the series resistor puts a zero near the feedback node pole
-xrz out zero avss rppd w=0.5u l=4u ; about 20 kohm, places the zero with xcc
-xcc avdd zero cap_cmim w=70u l=70u ; small, the pass device gates already load the output
+* the output is the dominant pole; the extra capacitor keeps the bias loop's crossing below 6 mhz at
+* cold, so the pass device's noise that the loop hands to the copies falls off before 10 mhz
+xrz out zero avss rppd w=0.5u l=4u ; about 2 kohm, a zero above the crossing
+xcc avdd zero cap_cmim w=70u l=70u ; about 7 pf to avdd, so the gate follows the supply
 
 * ground switches
 xmns1 ns en nsw avss sg13_lv_nmos w=4u l=0.13u ; small, only the sink currents return through ns

@@ -9,4 +9,4 @@ The dac_start deck starts with bias_en low, so its operating point is the power-
 Fix
 ---
 
-Minimum-size switches park those nodes of the bias generator and the bias amplifier in power-down: the switched supply at avss, the switched ground at avdd, the cascode sources and the output cascodes' sources at avss, the pair source at avdd and the folding nodes at avss. Each parks a node onto the rail that leaves every device on it off, so no park opens a current path. While converting, their off leakage is at most a part in 10^4 of the current they touch. With them the power-down operating point converges at cold without the fallback, with the drawn amplifier's and common-mode loop's own nodes unchanged. Every plain deck's post now reads its ngspice log and fails on a transient operating point or on a failed stepping stage with no later stage completed (``--log run.log``).
+Minimum-size switches park those nodes of the bias generator and the bias amplifier in power-down: the switched supply at avss, the switched ground at avdd, the cascode sources and the output cascodes' sources at avss, the pair source at avdd and the folding nodes at avss. Each parks a node onto the rail that leaves every device on it off, so no park opens a current path. With them the power-down operating point converges at cold without the fallback, with the drawn amplifier's and common-mode loop's own nodes unchanged. Every plain deck's post now reads its ngspice log and fails on a transient operating point or on a failed stepping stage with no later stage completed (``--log run.log``).
