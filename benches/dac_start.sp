@@ -10,9 +10,10 @@ creference vref 0 1p
 xbias vref en ib_amp ib_cmfb ib_dac ib_eld gate feedback reference tail avdd 0 bias
 xamp feedback reference gate tail en avdd 0 biasamp
 
-* the blocks as in the bias start step, with the decision steering the whole tail into xp
+* the blocks as in the bias start step; the steering follows bias enable, so the deck starts from the
+* real power-down state, and then holds the decision steering the whole tail into xp
 .include $ROOT/benches/bias_loads.inc
-vsteer steer_s 0 {vdd}
+vsteer steer_s 0 pulse(0 {vdd} 100n 100p 100p 2u 4u)
 rsteer steer_s steer 1k
 
 .options method=gear reltol=1e-4

@@ -84,16 +84,6 @@ xmng gaten enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its leakage is 
 xmns probe enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, its off leakage fights the weak probe pull-up
 xmnr replica enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, little off leakage on the cascode gate node
 xmnc cascode enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the pmos cascode gates
-* every node between off devices is parked, so the power-down operating point converges at cold
-xmnps ps enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the switched supply
-xmpns ns en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, parks the switched ground
-xmnx1 x1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the cascode source of xmp1
-xmnx2 x2 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnx1
-xmnx4 x4 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnx1
-xmnca ca1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the output cascode sources
-xmncb cb1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnca
-xmncc cd1 enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnca
-xmnkp kick enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the kick node
 
 * estimated wiring
 cw1 gate avss 5f

@@ -14,7 +14,7 @@ xmnk sinkd sinkg ns avss sg13_lv_nmos w=6u l=4u ; two thirds of a sink
 * the sink gate hangs below the drain of xmnk by the drop of xrb, so xmnk stays saturated in weak
 * inversion at ff and 125 c
 xrb sinkd sinkg avss rppd w=0.5u l=77u ; about 40 kohm
-xrg sinkg ns avss rhigh w=0.5u l=90u ; about 240 kohm, a microampere through xrb
+xrg sinkg avss avss rhigh w=0.5u l=90u ; about 240 kohm, a microampere through xrb; to avss, so the parked sink gate draws nothing in power-down
 
 * input pair
 xmpa folda plus source source sg13_lv_pmos w=40u l=1.25u ng=8 ; own well, weak inversion, area against flicker noise and offset
@@ -48,10 +48,6 @@ xmns2 nsw en avss avss sg13_lv_nmos w=4u l=0.13u ; twin of xmns1, two short swit
 xmnd sinkg enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, only parks sinkg at avss in power-down
 xmpu tail en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, only parks the tail gate at avdd
 xmpl loadg en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, only parks loadg at avdd
-xmpns ns en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, parks the switched ground
-xmpsr source en avdd avdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, parks the pair's source
-xmnfa folda enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; minimum, parks the folding nodes
-xmnfb foldb enb avss avss sg13_lv_nmos w=0.15u l=0.13u ; twin of xmnfa
 
 * estimated wiring
 cw1 out avss 5f

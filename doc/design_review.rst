@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Rows ``dac_start`` and ``wake_mean``.
    * - A parking switch on a filtered gate leaks through the filter resistor at 125 C (finding 26).
      - high at ff, 1.32 V, 125 C, only with a filter
-     - Does not apply: there is no filter resistor. The new power-down parks are minimum-size switches on nodes of the chain that no filter resistor isolates (doc/failures/powerdown-operating-point.rst).
+     - Does not apply: there is no filter resistor, and the chain got no new parking switch (doc/failures/powerdown-operating-point.rst).
      - Row ``wake_mean`` at fast.
    * - The drawn core is about ten times its capacitor area, in three long rows around one channel (finding 28).
      - medium
