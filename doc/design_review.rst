@@ -107,7 +107,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - The bias amplifier runs out of its range at ss, 1.08 V, 125 C, with its sinks, output cascodes and loads out of saturation, so it neither forces vref across R_b with full gain nor divides down its own noise (finding 21).
      - high
      - A folded cascode whose sinks and cascodes run near weak inversion, whose loads carry no cascode, and whose sink gate hangs below its bias device's drain; the pass device and copies at W/L 6.4, which lifts their gate into the range (doc/failures/reference-chain-range.rst).
-     - The project row ``saturation`` (benches/saturation.sp), V_DS less V_DSAT of every device that sets or carries the DAC's current, at the four corners, and its column in doc/crossings.rst. The bias generator and the bias amplifier keep at least 59.5 mV at the twenty corners and crossings; the row stays pending on the DAC's own devices.
+     - The project row ``saturation`` (benches/saturation.sp), V_DS less V_DSAT of every device that sets or carries the DAC's current, at the four corners, and its column in doc/crossings.rst. The bias generator and the bias amplifier keep at least 60.1 mV at the sixteen crossings; the row stays pending on the DAC's own devices.
    * - R_b's own noise is a floor of the 10 uA chain: 31 uV input-referred at 125 C for 40 kOhm, with the pass device and its copy about 40 uV each (finding 22).
      - low
      - None while the model's rows hold; the chain stays at 10 uA and R_b = 4 R1.

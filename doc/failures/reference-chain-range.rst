@@ -29,10 +29,10 @@ Third attempt: folded cascode sized for the range (installed)
 
 - The pass device and its copies are 32u/5u (W/L 6.4 against 3.2), which lifts the gate to 0.47 V at ss, 1.08 V, 125 C, bcs and 0.85 V at ff, 1.32 V, 125 C, wcs.
 - The sinks (9u/4u) and the folding cascodes (8u/0.5u) run near weak inversion. Their bias is one current through two resistors: xrt sets the folding nodes a saturation voltage and a margin above avss, and xrb, with a microampere from xrg, holds the sink gate below the drain of xmnk, so xmnk stays saturated in weak inversion at ff and 125 C, where a plain diode keeps only 33 mV.
-- The loads carry no cascode, which would need the threshold condition above. The output load's drain mismatch against its diode is a small offset, since the long pair (40u/1.25u, 3.75 uA a side) gives the gain; the loop gain at DC is 57 to 62 dB.
-- 3.75 uA a side, a 1.9 uA cascode branch, and 7.4 pF through 2 kOhm at the output set the bias loop's crossing at 2.4 to 5.9 MHz with 64 to 78 degrees, so that the pass device's noise, which the loop hands to the copies, rolls off before 10 MHz.
+- The loads carry no cascode, which would need the threshold condition above. The output load's drain mismatch against its diode is a small offset, since the long pair (40u/1.25u, 3.75 uA a side) gives the gain; the bias loop's gain at 1 kHz is 57.4 to 69.1 dB at the sixteen crossings.
+- 3.75 uA a side, a 1.9 uA cascode branch, and 7.4 pF through 2 kOhm at the output set the bias loop's crossing at 2.4 to 6.4 MHz with 59.5 to 78.3 degrees at the sixteen crossings, so that the pass device's noise, which the loop hands to the copies, rolls off before 10 MHz.
 - The PMOS cascodes take their gate from a diode in weak inversion (xmpcd, 30u/5u at 2.5 uA) and a drop of about 0.2 V (xrcd, 80 kOhm), so that they hold the copies' drains a saturation voltage and a margin below ps whatever the DAC diode's gate level. A diode at a higher density than the copies (2.5u/5u) tracked the wrong way with temperature: the copies kept 59 mV at cold and 124 mV at fast, while the DAC copy's cascode kept 3 mV at ss, 1.08 V, 125 C, bcs. The cascodes are 64u/0.5u and 128u/0.5u, in weak inversion. The diode's sink comes from the NMOS mirror, so the start-up pulls the cascode gate down while feedback is low; without that pull the chain stayed at zero current at typ and cold.
 
-Every device of the bias generator's chain and the bias amplifier keeps at least 59.5 mV at the twenty corners and crossings (xbiasamp.xmcb at ss, 1.08 V, 125 C, bcs). At slow the reference route reads 128.2 uV, with xbias.xmp1 82.1, xmp4a and xmp4b 41.0 each, xbiasamp.xmpa and xmpb 29.1 each, xdac.xnr1 and xnr2 27.2 each and xbiasamp.xmsb 19.3 uV as its eight largest shares; the additive route reads 48.2 uV, led by the amplifier's xamp.x16 and x3 (20.9 each), the network (xsabnet.x53 12.2, x37 11.3) and the DAC's constant sources (xdac.xpn1 to xpn3 11.6 each, xpp3 10.6). These figures are from `signoff sim benches/crossings.toml saturation fullscale noise dac_start --corner typ,slow,cold,fast` on the installed cells; the crossings are in doc/crossings.rst.
+Every device of the bias generator's chain and the bias amplifier keeps at least 60.1 mV at the sixteen crossings (xbiasamp.xmcb at ss, 1.08 V, 125 C, bcs). At slow the reference route reads 128.2 uV, with xbias.xmp1 82.1, xmp4a and xmp4b 41.0 each, xbiasamp.xmpa and xmpb 29.1 each, xdac.xnr1 and xnr2 27.2 each and xbiasamp.xmsb 19.3 uV as its eight largest shares; the additive route reads 48.2 uV, led by the amplifier's xamp.x16 and x3 (20.9 each), the network (xsabnet.x53 12.2, x37 11.3) and the DAC's constant sources (xdac.xpn1 to xpn3 11.6 each, xpp3 10.6). These figures are from `signoff sim benches/crossings.toml saturation fullscale noise dac_start --corner typ,slow,cold,fast` on the installed cells; the crossings are in doc/crossings.rst.
 
 The DAC's own devices are not in range yet (xdac.xnl -90 mV and the tail xt1 to xt6 16 mV at slow); see doc/failures/dac-drain-matched-reference.rst.
