@@ -1,6 +1,226 @@
 Crossings of the ranges
 =======================
 
+Reference chain in range
+------------------------
+
+The short benches of the reference chain were run at the sixteen crossings outside CI on the installed cells, with the commands of ``make crossings``:
+
+- saturation, fullscale, noise and bias_stb: `signoff sim benches/crossings.toml amp_ac amp_stb cmfb_stb bias_stb bias_start dac_start loop_delay noise saturation fullscale --corner (the sixteen) -j 3` on the commit that installs the bias amplifier (8dfab2c). The parking switches that this commit still held are off while converting, so these figures stand for the installed cells; its bias_start and dac_start figures are not used.
+- bias_start and dac_start: `signoff sim benches/crossings.toml bias_start dac_start --corner (the sixteen) -j 2` on the commit that removes the parking switches and starts the dac_start deck from the power-down state (c74a156).
+- wake: `signoff sim benches/crossings.toml wake --corner (the sixteen) --at vin=-0.5,0.5 --samples 0 -j 3` on the same commit; the column gives the lower ``vg_cm_min_v`` of the two inputs, the lowest virtual-ground common mode from the release of pd to valid.
+
+The saturation columns give the smallest V_DS less V_DSAT over every device of the list in benches/saturation.sp and the device that sets it, and the same over the bias generator and the bias amplifier alone. The four locked corners are in the README, from CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - least margin (mV), device
+     - bias generator and amplifier (mV)
+     - fullscale (%)
+     - additive (uV)
+     - reference (uV)
+     - reference 10-25 MHz (nV/rtHz)
+     - bias_pm (deg)
+     - bias_start (ns)
+     - dac_start (ns)
+     - lowest vg common mode (V)
+   * - Limit
+     - at least 50
+     - at least 50
+     - at most 0.5
+     - at most 40
+     - at most 150
+     - at most 50
+     - at least 45
+     - at most 270
+     - at most 396
+     - 
+   * - ss, 1.08 V, -40 C, wcs
+     - 51.1, xdac.xnl
+     - 75.9
+     - 2.174
+     - 36.94
+     - 115.36
+     - 43.3
+     - 67.05
+     - 142.569
+     - 332.342
+     - -0.2023
+   * - ss, 1.08 V, -40 C, bcs
+     - -8.8, xdac.xnl
+     - 93.9
+     - 2.631
+     - 34.4
+     - 102.23
+     - 38.17
+     - 61.31
+     - 157.192
+     - 159.207
+     - -0.1594
+   * - ss, 1.08 V, 125 C, wcs
+     - -90.2, xdac.xnl
+     - 69.9
+     - 3.285
+     - 48.24
+     - 128.23
+     - 36.28
+     - 78.28
+     - 202.024
+     - 372.309
+     - -0.164
+   * - ss, 1.08 V, 125 C, bcs
+     - -157.4, xdac.xnl
+     - 60.1
+     - 5.689
+     - 48.05
+     - 109.77
+     - 39.6
+     - 73.05
+     - 215.466
+     - 318.743
+     - -0.1688
+   * - ss, 1.32 V, -40 C, wcs
+     - 89.9, xbiasamp.xmsb
+     - 89.9
+     - 1.832
+     - 37.58
+     - 116.81
+     - 46.1
+     - 65.61
+     - 201.351
+     - 255.901
+     - -0.2195
+   * - ss, 1.32 V, -40 C, bcs
+     - 107.4, xbiasamp.xmsb
+     - 107.4
+     - 2.231
+     - 35.0
+     - 103.79
+     - 41.29
+     - 60.23
+     - 124.901
+     - 180.006
+     - -0.2007
+   * - ss, 1.32 V, 125 C, wcs
+     - 38.3, xdac.xt1
+     - 85.4
+     - 2.553
+     - 47.85
+     - 130.6
+     - 35.2
+     - 78.06
+     - 191.186
+     - 346.994
+     - -0.2518
+   * - ss, 1.32 V, 125 C, bcs
+     - 11.0, xdac.xt1
+     - 111.1
+     - 4.467
+     - 46.26
+     - 115.62
+     - 34.13
+     - 72.88
+     - 172.091
+     - 280.586
+     - -0.2591
+   * - ff, 1.08 V, -40 C, wcs
+     - 89.0, xbiasamp.xmsb
+     - 89.0
+     - 1.719
+     - 36.42
+     - 116.52
+     - 44.76
+     - 65.31
+     - 225.655
+     - 302.622
+     - -0.0938
+   * - ff, 1.08 V, -40 C, bcs
+     - 93.5, xdac.xnl
+     - 101.3
+     - 1.073
+     - 33.78
+     - 103.25
+     - 40.33
+     - 60.55
+     - 113.771
+     - 228.528
+     - -0.1304
+   * - ff, 1.08 V, 125 C, wcs
+     - 1.5, xdac.xnr1
+     - 68.9
+     - 2.229
+     - 47.32
+     - 132.59
+     - 34.83
+     - 77.68
+     - 244.009
+     - 410.937
+     - -0.1294
+   * - ff, 1.08 V, 125 C, bcs
+     - -58.7, xdac.xnl
+     - 87.9
+     - 3.166
+     - 45.94
+     - 115.88
+     - 34.18
+     - 73.34
+     - 180.063
+     - 288.966
+     - -0.1361
+   * - ff, 1.32 V, -40 C, wcs
+     - 101.8, xbiasamp.xmsb
+     - 101.8
+     - 2.002
+     - 36.84
+     - 117.34
+     - 46.89
+     - 64.01
+     - 212.354
+     - 293.296
+     - -0.1202
+   * - ff, 1.32 V, -40 C, bcs
+     - 114.0, xbiasamp.xmsb
+     - 114.0
+     - 1.341
+     - 34.17
+     - 104.06
+     - 42.51
+     - 59.51
+     - 111.812
+     - 156.012
+     - -0.104
+   * - ff, 1.32 V, 125 C, wcs
+     - 1.1, xdac.xnr1
+     - 71.4
+     - 2.461
+     - 47.26
+     - 133.38
+     - 34.72
+     - 77.44
+     - 174.547
+     - 324.061
+     - -0.2102
+   * - ff, 1.32 V, 125 C, bcs
+     - 13.1, xdac.xnr1
+     - 90.7
+     - 2.413
+     - 45.33
+     - 117.8
+     - 32.77
+     - 73.08
+     - 144.188
+     - 262.19
+     - -0.2193
+
+
+The bias generator and its amplifier keep at least 60.1 mV at every crossing, least at ss, 1.08 V, 125 C, bcs (xbiasamp.xmcb). The row misses on the DAC's own devices: the source gate chain's xnl at ss and ff, 1.08 V, down to -157.4 mV, and the tail diode and tail at ff and ss, 125 C (doc/failures/dac-drain-matched-reference.rst). The DC full scale misses everywhere, 1.07 to 5.69 %, worst at 0.30 V virtual grounds. The reference route holds its 150 uV (at most 133.4 uV, ff, 1.32 V, 125 C, wcs) and its 50 nV per root hertz near fs/2 (at most 46.9 at ff, 1.32 V, -40 C, wcs) at every crossing; the additive route misses at the eight crossings at 125 C (45.3 to 48.2 uV). bias_start holds 270 ns everywhere (at most 244.0 ns) with at least 59.5 degrees of bias-loop phase margin. dac_start misses its 396 ns at one crossing, ff, 1.08 V, 125 C, wcs (410.9 ns), and stands pending. No bias_start or dac_start deck fell back to a transient operating point at any crossing.
+
+The virtual grounds' common mode dips to between -0.09 and -0.26 V after the release of pd, lowest at 125 C with 1.32 V. The dip was not removed: dac_start at the cold crossings reads 159.2 to 332.3 ns, and the wake rows hold at every crossing; the current of the junctions it forward-biases was not measured.
+
+The loop model on the installed cells at ss, 1.32 V, -40 C, wcs (`signoff sim benches/crossings.toml model --corner typ,slow,cold,fast,ss_132_m40_wcs -j 5`) gives 62.10 dB for the worst tone and 63.42 dB for the mean, against 62.76 and 62.93 dB in the earlier run; the other fifteen crossings were not rerun with the model.
+
 Drawn core, low-noise DAC
 -------------------------
 

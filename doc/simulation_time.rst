@@ -27,3 +27,4 @@ CI wall time
 - Commit b5dae79 (drawn core): 2116 s (35.3 min); sine 29.2 min, loop_delay 2.0 min, wake 1.9 min a run.
 - Commit 8a8d279 (loop model and agreement): 5523 s (92 min), 312.5 core-minutes. signoff starts the benches in the order of the locked rows, so the sine started after 18 minutes, beside the four agreement runs (23.9 to 25.4 min each), and took 66.3 min; the faults (7.4 min) ran after it. Its wake runs took about 5.4 min each, three times the 1.7 to 1.9 min measured above side by side on 8 cores, which points to a slower or more loaded machine in that run rather than to the decks.
 - Commit e203545 (three model tones, reference density near fs/2): 2789 s (46.5 min), 145.1 core-minutes. The sine started 8 min into CI and took 33.3 min, the four agreement runs 11.0 to 11.9 min, the wake-ups 1.8 to 2.2 min each, and the faults 302 s after the sine.
+- Commit 62a8522 (the reference chain in range, saturation and full-scale benches): 3347 s (55.8 min), 189.1 core-minutes in 77 runs. The sine took 40.9 min, the four agreement runs 15.3 to 16.4 min, the wake-ups up to 3.1 min each, and the faults 246 s. For the first 38 min the thirty-sample mismatch run and the crossing wake-ups ran beside CI at the lowest priority.

@@ -17,38 +17,40 @@ One fully differential two-stage feed-forward Miller amplifier carries a single-
 
     v_od / v_id = (1 + s R2 C) / (s^2 R1 R2 C^2),  C1 = C2 = C
 
-A StrongARM comparator with an SR latch decides on the rising clock edge. Its decision is retimed by a latch on a delayed copy of the clock, so the DAC edges do not move with the decision time. A balanced NRZ current-steering DAC feeds the virtual grounds, and a small excess-loop-delay DAC steps the passive RC summing node ahead of the comparator. The bias generator forces vref across four units of the R1 resistor, so the full scale I_D R1 = 6 (vref / 4 R1) R1 = 1.5 vref rests on a resistor ratio and a mirror ratio. The loop coefficients are derived in doc/loop_coefficients.rst.
+A StrongARM comparator with an SR latch decides on the rising clock edge. Its decision is retimed by a latch on a delayed copy of the clock, so the DAC edges do not move with the decision time. A balanced NRZ current-steering DAC feeds the virtual grounds, and a small excess-loop-delay DAC steps the passive RC summing node ahead of the comparator. The bias generator's folded-cascode amplifier forces vref across four units of the R1 resistor through a cascoded PMOS pass device, so the full scale I_D R1 = 6 (vref / 4 R1) R1 = 1.5 vref rests on a resistor ratio and a mirror ratio; every device of the bias generator and its amplifier stays saturated by at least 50 mV over the whole range (doc/failures/reference-chain-range.rst). The loop coefficients are derived in doc/loop_coefficients.rst.
 
 ## Results
 
 The amplifier, its common-mode feedback and the network are drawn (doc/layout.rst, doc/layout.png), and every figure that involves them comes from their extraction (capacitance only, Magic, with each transistor's fingers merged and the smallest coupling capacitors grounded). The bias generator, its amplifier, the DAC, the ELD DAC and the comparator are still schematics with estimated wire loads and the kit's junction areas. The sequencer is synthesised, placed and routed by the kit's OpenROAD flow. The table gives the least, the typical and the greatest value over the four corners, and the source column says whether a figure comes from the loop model, the transistors with the core extracted, or the layout.
 
-Figures from the CI run of commit e203545 (`.ci/run` from a clean clone, empty HOME), signoff/alsbiq.toml and signoff/core.toml.
+Figures from the CI run of commit 62a8522 (`.ci/run` from a clean clone, empty HOME), signoff/alsbiq.toml and signoff/core.toml.
 
 | figure | limit | least | typ | greatest | source | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| SNDR, worst of three -6 dBFS tones near 100, 200 and 400 kHz, 500 kHz band, 16384 cycles, 5 ps rms clock jitter | at least 62 dB | 63.18 (cold) | 64.64 | 66.27 (fast) | model on simulated blocks, core extracted | model |
-| the same, mean of the three tones (project row) | at least 63 dB | 63.92 (cold) | 64.78 | 66.51 (fast) | model on simulated blocks, core extracted | model |
-| the same, worst tone, stretch | at least 68 dB | 63.18 (cold) | 64.64 | 66.27 (fast) | model | model |
+| SNDR, worst of three -6 dBFS tones near 100, 200 and 400 kHz, 500 kHz band, 16384 cycles, 5 ps rms clock jitter | at least 62 dB | 63.32 (slow) | 64.58 | 65.49 (fast) | model on simulated blocks, core extracted | model |
+| the same, mean of the three tones (project row) | at least 63 dB | 63.61 (cold) | 65.27 | 66.16 (fast) | model on simulated blocks, core extracted | model |
+| the same, worst tone, stretch | at least 68 dB | 63.32 (slow) | 64.58 | 65.49 (fast) | model | model |
 | 200-cycle bitstream mean, model against transistors, -0.5, 0, +0.5 FS | at most 0.02 FS | 0 (typ) | 0 | 0.01 (cold) | model and transistors, core extracted | agree |
-| SNDR on transistors, -6 dBFS tone near 100 kHz, 2048 cycles (typ only) | at least 58 dB | | 65.63 dB (typ) | | transistors, core extracted | sine |
+| SNDR on transistors, -6 dBFS tone near 100 kHz, 2048 cycles (typ only) | at least 58 dB | | 66.9 dB (typ) | | transistors, core extracted | sine |
 | amplifier unity-gain frequency, loaded | at least 75 MHz | 85.73 (slow) | 129.5 | 129.5 (typ) | core extracted | amp_ac |
 | amplifier loop phase margin | at least 45 deg | 53.58 (cold) | 60.83 | 80.47 (fast) | core extracted | amp_stb |
-| common-mode loop phase margin | at least 45 deg | 71.52 (cold) | 87.62 | 110.0 (slow) | core extracted | cmfb_stb |
-| bias loop phase margin | at least 45 deg | 60.66 (cold) | 65.12 | 70.68 (slow) | schematic, core extracted as load | bias_stb |
-| bias start-up to 1 % | at most 300 ns | 189.4 (fast) | 211.9 | 283.6 (slow) | schematic, core extracted as load | bias_start |
-| DAC tail start-up to 1 % from bias enable (project row) | at most 396 ns | 204.7 (typ) | 204.7 | 329.0 (cold) | schematic, core extracted as load | dac_start |
+| common-mode loop phase margin | at least 45 deg | 71.52 (cold) | 87.62 | 109.9 (slow) | core extracted | cmfb_stb |
+| bias loop phase margin | at least 45 deg | 67.01 (cold) | 70.16 | 78.23 (slow) | schematic, core extracted as load | bias_stb |
+| bias start-up to 1 % (project row at 270 ns beside it) | at most 300 ns | 142.6 (cold) | 142.6 | 202.0 (slow) | schematic, core extracted as load | bias_start |
+| DAC tail start-up to 1 % from bias enable, from the power-down state (project row) | at most 396 ns | 241.8 (typ) | 241.8 | 372.3 (slow) | schematic, core extracted as load | dac_start |
 | clock edge to DAC switching, 1 mV overdrive | at most 4 ns | 1.008 (fast) | 1.217 | 1.941 (cold) | schematic | loop_delay |
 | change of that delay from 1 to 100 mV overdrive (project row) | at most 5 ps | 0.11 (fast) | 0.27 | 0.45 (cold) | schematic | loop_delay |
 | power-down release to valid, -0.5, 0, +0.5 FS | at most 1 us | 0.626 (typ) | 0.626 | 0.626 (typ) | transistors, core extracted | wake |
-| 100-cycle bitstream mean error after valid, -0.5, 0, +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0.02 (cold) | transistors, core extracted | wake |
-| the same under mismatch, 6 samples at typ, -0.5 and +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0 (typ) | transistors, core extracted | wake |
-| supply power, converting (typ only) | at most 3.0 mW | | 1.556 mW (typ) | | transistors, core extracted | power |
-| power-down analog supply current, clock running (fast only) | at most 3 uA | | 1.268 uA (fast) | | transistors, core extracted | powerdown |
-| in-band noise, additive route (project row) | at most 40 uV rms | 34.89 (cold) | 38.84 | 45.41 (slow) | .noise estimate, core extracted | noise |
-| in-band noise, reference route, static-equivalent (project row) | at most 150 uV rms | 124.4 (cold) | 133.0 | 155.6 (slow) | .noise estimate, core extracted | noise |
-| reference route's density, static-equivalent, averaged from 10 to 25 MHz (project row) | at most 50 nV/rtHz | 28.82 (fast) | 33.95 | 40.41 (cold) | .noise estimate, core extracted | noise |
-| in-band input-referred noise, stretch | at most 25 uV rms | 129.2 (cold) | 138.6 | 162.1 (slow) | .noise estimate, core extracted | noise |
+| 100-cycle bitstream mean error after valid, -0.5, 0, +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0 (typ) | transistors, core extracted | wake |
+| the same under mismatch, 6 samples at typ, -0.5 and +0.5 FS | at most 0.03 FS | 0 (typ) | 0 | 0.02 (typ) | transistors, core extracted | wake |
+| supply power, converting (typ only) | at most 3.0 mW | | 1.559 mW (typ) | | transistors, core extracted | power |
+| power-down analog supply current, clock running (fast only) | at most 3 uA | | 1.400 uA (fast) | | transistors, core extracted | powerdown |
+| in-band noise, additive route (project row) | at most 40 uV rms | 36.94 (cold) | 39.70 | 48.24 (slow) | .noise estimate, core extracted | noise |
+| in-band noise, reference route, static-equivalent (project row) | at most 150 uV rms | 115.4 (cold) | 116.1 | 128.2 (slow) | .noise estimate, core extracted | noise |
+| reference route's density, static-equivalent, averaged from 10 to 25 MHz (project row) | at most 50 nV/rtHz | 32.76 (fast) | 36.72 | 43.27 (cold) | .noise estimate, core extracted | noise |
+| in-band input-referred noise, stretch | at most 25 uV rms | 121.1 (cold) | 122.7 | 136.9 (slow) | .noise estimate, core extracted | noise |
+| smallest V_DS less V_DSAT of the devices that set or carry the DAC's current (project row) | at least 50 mV | -90.2 (slow, xdac.xnl) | 93.9 | 93.9 (typ) | schematic, core extracted as load | saturation |
+| DC full-scale error, virtual grounds held at 0.30, 0.35, 0.40 V (project row) | at most 0.5 % | 1.364 (typ) | 1.364 | 3.285 (slow) | schematic | fullscale |
 | sequencer self-checking bench failures | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | | 0 (typ) | | RTL, Icarus | sequencer |
 | sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 3.974 ns (typ) | | routed layout | flow |
@@ -62,13 +64,13 @@ The loop model (doc/model.rst) integrates the state equations of the biquad, the
 
 The model agrees with the transistors on the 200-cycle bitstream means at -0.5, 0 and +0.5 FS (bench ``agree``, which runs the wake deck on for 200 cycles after valid). The datasheet's transistor SNDR comes from `make sine-long`, the whole macro at slow on a 4096-cycle record (40 bins in band), beside the noiseless model on the same record and tone; the 2048-cycle sine bench in CI has 20 bins in band, and for one circuit it moved from 60.7 to 66.5 dB under small numerical changes (doc/failures/extraction-finger-count.rst).
 
-The long sine at slow gives 63.52 dB on transistors (4096 cycles, 97.66 kHz, peak swing 0.254 V), where the noiseless model prints 67.03 dB on the same record and tone. The model itself moves from 61.3 to 67.6 dB on that record with 1 % of amplitude or the tone's phase, so the two agree within the spread of a one-tone estimate. The transistors also show a third harmonic at -74 dB that the linear model leaves out (doc/sine_long.rst).
+The long sine at slow, run on the cells before the bias amplifier's redesign of doc/failures/reference-chain-range.rst and not repeated since, gives 63.52 dB on transistors (4096 cycles, 97.66 kHz, peak swing 0.254 V), where the noiseless model prints 67.03 dB on the same record and tone. The model itself moves from 61.3 to 67.6 dB on that record with 1 % of amplitude or the tone's phase, so the two agree within the spread of a one-tone estimate. The transistors also show a third harmonic at -74 dB that the linear model leaves out (doc/sine_long.rst).
 
 `make sweep` records the model's SNDR against f_u/fs and input amplitude at typ and at cold, the model's worst corner (doc/sweep.rst). Against f_u/fs it stays within about 1 dB of 64.5 dB (typ) and 63.5 dB (cold) from 0.7 to 1.5 and falls to 60 dB at 0.5. Against amplitude it peaks near 66 dB at -3 dBFS, and at 0 dBFS the loop overloads. The model has no output clipping, so its swing there (3.7 V) is not the circuit's. The model was run at all sixteen crossings of the ranges, including best-case passives with slow transistors and the longest delay (doc/crossings.rst).
 
 The sequencer's self-checking bench compares every output with a reference model of the schedule on every cycle of 10,000 fixed-seed random cycles of pd, rst_n and clock stops, and the reset test counts the outputs left unknown after reset in Icarus. The flow (rtl/flow) places and routes it on a 120 by 120 um die and times it with one Liberty corner loaded at a time. Its setup slack is that of the 5 ns bound on the asynchronous clears from pd and rst_n; paths clocked by clk keep about 15 ns.
 
-The noise rows are estimates from .noise of the loop filter, the DAC and the bias with the decision held, split by route from ngspice's per-device shares (benches/measure.py). Both are missed at 125 C, where the bias amplifier, the bias pass device, the amplifier and the network lead, and stand in signoff/pending with three recorded attempts. Every transistor row keeps at least 10 % margin at the four corners except bias start-up (5.5 % at slow) and the DAC start-up, whose project row already holds 10 % to release. The planted faults and the rows that catch them are listed in doc/faults.rst. Rows that are not met stand with their reasons in signoff/pending, which CI prints.
+The noise rows are estimates from .noise of the loop filter, the DAC and the bias with the decision held and the input at +1 FS, split by route from ngspice's per-device shares (benches/measure.py); a pattern of the route table that matches no device, or a route with no device, fails the bench. The additive route is missed at 125 C, where the amplifier, the network and the DAC's constant sources lead, and stands in signoff/pending. The saturation row (V_DS less V_DSAT over every device that sets or carries the DAC's current) and the DC full-scale row (the DAC current against 1.5 vref / R1 with both virtual grounds held at 0.30, 0.35 and 0.40 V) are missed on the DAC's own tail reference and source gate chain and stand pending with three recorded attempts (doc/failures/dac-drain-matched-reference.rst). Every plain deck's post fails when ngspice reached its operating point only by the transient fallback. The planted faults and the rows that catch them are listed in doc/faults.rst. Rows that are not met stand with their reasons in signoff/pending, which CI prints.
 
 ![Spectrum of the bitstream](doc/spectrum.png)
 
@@ -138,6 +140,6 @@ The first command compiles the sequencer for co-simulation and runs the whole ma
 
 ## Simulation time
 
-CI on commit e203545 (a clean clone, `.ci/run` with an empty HOME, 8 cores) took 2789 s (46.5 min) and passed (SIGNOFF OPEN alsbiq with only the two pending noise rows open, SIGNOFF PASS core), with 145.1 core-minutes of simulation. The longest runs were the 2048-cycle sine at typ (33.3 min, started 8 min into CI), the four agreement runs (11.0 to 11.9 min each), and the 24 wake-ups and the four loop_delay runs (1.8 to 2.2 min each); the planted faults took 5.0 min after the sine. `.ci/run` prints its wall time and, after each configuration, the run time of every simulation, longest first (benches/runtimes.py).
+CI on commit 62a8522 (a clean clone, `.ci/run` with an empty HOME, 8 cores) took 3347 s (55.8 min) and passed (SIGNOFF OPEN alsbiq with only the pending saturation, full-scale and additive-noise rows open, SIGNOFF PASS core), with 189.1 core-minutes of simulation in 77 runs. The longest runs were the 2048-cycle sine at typ (40.9 min), the four agreement runs (15.3 to 16.4 min each) and the wake-ups (up to 3.1 min each); the planted faults took 4.1 min. For its first 38 minutes the machine also ran the thirty-sample mismatch and the crossing wake-ups at the lowest priority, so this wall time is higher than CI alone. `.ci/run` prints its wall time and, after each configuration, the run time of every simulation, longest first (benches/runtimes.py).
 
 Outside CI: `make crossings` (each block's shortest bench, the model and the wake-up at the sixteen crossings), `make mismatch` (thirty samples of the wake-up at two inputs), `make sweep` (the model at typ and cold and its two sweeps), `make sine-long` (the whole macro at slow on 4096 cycles on one core, 56 min in the recorded run) and `make flow` (the sequencer's OpenROAD flow). The history of these times and of the solver settings is in doc/simulation_time.rst.
