@@ -245,10 +245,9 @@ def required_patterns(netlist, routes=NOISE_ROUTES):
             if pattern not in EXTRACTION_TIES or EXTRACTION_TIES[pattern] in extracted]
 
 
-def check_patterns(instances, routes=NOISE_ROUTES, required=None):
-    """Fail on a required pattern that is the first match of no instance, as a stale or shadowed
-    entry is. Without a list, every pattern of the table is required."""
-    taken = {route_entry(instance, routes)[1] for instance in instances}
+def check_patterns(taken, routes=NOISE_ROUTES, required=None):
+    """Fail on a required pattern that is not among the patterns taken as first match, as a stale
+    or shadowed entry is. Without a list, every pattern of the table is required."""
     required = [pattern for _, pattern in routes] if required is None else required
     for pattern in required:
         if pattern not in taken:
@@ -268,12 +267,13 @@ def device_totals(values):
 def noise_routes(values, routes=NOISE_ROUTES, tolerance=0.02, required=None):
     """Root-sum-square noise of each route; fails on a device in no route, a required pattern
     that matches no device or totals that disagree."""
-    totals = device_totals(values)
     sums = {}
-    for instance, value in totals.items():
-        route = noise_route(instance, routes)
+    taken = set()
+    for instance, value in device_totals(values).items():
+        route, pattern = route_entry(instance, routes)
         sums[route] = sums.get(route, 0.0) + value ** 2
-    check_patterns(totals, routes, required)
+        taken.add(pattern)
+    check_patterns(taken, routes, required)
 
     total = values[TOTAL]
     if total <= 0 or abs(math.sqrt(sum(sums.values())) / total - 1) > tolerance:
@@ -388,17 +388,19 @@ def noise_route_spectra(spectra, output_total, input_total, routes=NOISE_ROUTES,
     if np.any(input_total <= 0) or np.any(output_total <= 0):
         raise MeasureError("the total noise is not positive")
     sums = {}
+    taken = set()
     for name, density in spectra.items():
         if not name.startswith(SPECTRUM):
             raise MeasureError(f"{name} is not an output noise vector")
         density = np.asarray(density, dtype=float)
         if density.shape != output_total.shape or not np.all(np.isfinite(density)):
             raise MeasureError(f"{name}: spectrum does not match the total")
-        route = noise_route(device_instance(name[len(SPECTRUM):]), routes)
+        route, pattern = route_entry(device_instance(name[len(SPECTRUM):]), routes)
         sums[route] = sums.get(route, 0.0) + density ** 2
+        taken.add(pattern)
     if not sums:
         raise MeasureError("no device spectra")
-    check_patterns({device_instance(name[len(SPECTRUM):]) for name in spectra}, routes, required)
+    check_patterns(taken, routes, required)
     added = np.sqrt(sum(sums.values()))
     if np.max(np.abs(added / output_total - 1)) > tolerance:
         raise MeasureError("the device spectra do not add up to the total at every frequency")

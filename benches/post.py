@@ -37,7 +37,6 @@ def check_operating_point(path):
 
 def add_log_option(command):
     command.add_argument("--log", help="ngspice log of the run, checked for a failed operating point")
-    command.set_defaults(check_log=True)
 
 
 def phase_margin(arguments):
@@ -208,7 +207,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        if getattr(arguments, "check_log", False) and arguments.log:
+        if arguments.log:
             check_operating_point(run_folder_file(arguments.log))
         arguments.run(arguments)
     except measure.MeasureError as error:
