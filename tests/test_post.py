@@ -134,6 +134,22 @@ def fullscale_lines(text):
     return [line for line in text.splitlines() if line.startswith("level ")]
 
 
+def test_saturation_reports_the_least_margin_and_its_device(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert post.main(["saturation", "saturation_slow.txt"]) == 0
+    out = capsys.readouterr().out
+    assert "least margin at xdac.xnl" in out
+    assert figures(out.splitlines()[-1])["margin_mv"] == pytest.approx(-90.7, abs=0.05)
+    # the device lines carry no equals sign, since such a line would be a figure
+    assert sum("=" in line for line in out.splitlines()) == 1
+
+
+def test_saturation_fails_on_a_device_with_no_values(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert post.main(["saturation", "saturation_missing_device.txt"]) == 1
+    assert "margin_mv" not in capsys.readouterr().out
+
+
 def test_fullscale_reports_the_worst_error(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     assert post.main(["fullscale", "fullscale_typ.txt"]) == 0
