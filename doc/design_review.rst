@@ -152,5 +152,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium, only for a degenerated tail
      - Does not apply: the tail is not degenerated.
      - Row ``dac_start`` and the wake rows at the sixteen crossings, and ``vg_cm_min_v``.
+   * - pd released while the supplies rise: the sequencer has no power-on reset and the bias starts slowly, so valid can rise early.
+     - high
+     - pd high, or rst_n low, until both supplies are in range.
+     - README, Wake-up; no deck ramps supplies.
 
 Lesser findings were folded into the plan without a row of their own: the bias pass device is PMOS because an NMOS one does not fit at 1.08 V and -40 C, the bias amplifier's pair is long-channel PMOS in weak inversion, the comparator's input pair is chosen for a common mode near 0.5 V, R_b noise reaching the output through the mirror is counted in the noise budget, and the 0.02 FS step of a 100-bit mean is counted in the mean-error budget.

@@ -95,14 +95,14 @@ The noise rows are estimates from .noise of the loop filter, the DAC and the bia
 | vinp, vinn | input | 0.6 V peak differential full scale, common mode 0.6 V, driven from at most 50 Ohm |
 | vref | input | 0.4 V reference |
 | clk | input | 50 MHz, 50 % duty |
-| pd | input | power-down, asynchronous, high in power-down |
+| pd | input | power-down, asynchronous, high in power-down and while the supplies rise |
 | rst_n | input | sequencer reset, asynchronous, active low |
 | dout | output | bitstream, changes within 4 ns after the rising clock edge, sampled on the falling edge |
 | valid | output | high once the bitstream is valid |
 
 ## Wake-up
 
-pd and a low rst_n clear every flip-flop of the sequencer at once, with or without a clock. Only the release of pd passes a two-flip-flop synchroniser. The outputs reach the analog blocks through the kit's buffer cells and each block's own input inverter.
+pd and a low rst_n clear every flip-flop of the sequencer at once, with or without a clock. pd must be high, or rst_n low, while avdd and dvdd rise, and is released once both are within 1.08 to 1.32 V, because the sequencer has no power-on reset and a bias generator enabled during a slow supply ramp starts slowly. Only the release of pd passes a two-flip-flop synchroniser. The outputs reach the analog blocks through the kit's buffer cells and each block's own input inverter.
 
 | step | rising clock edges after pd falls | outputs |
 | --- | --- | --- |
